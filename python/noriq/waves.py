@@ -1,0 +1,180 @@
+# ----------------------------------------------------------------------------
+# waves.py  Figures from ngspice transient tables
+# ----------------------------------------------------------------------------
+
+import numpy as np
+
+RING_STAGES = 5
+
+
+class NoSamples(ValueError):
+    """No sample of the run meets the counting rule."""
+
+
+# ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
+
+def vector_name(name):
+    name = name.strip().lower()
+    if name.startswith("v(") and name.endswith(")"):
+        name = name[2:-1]
+    return name
+
+
+def vector(table, name):
+    key = vector_name(name)
+    if key not in table:
+        raise ValueError(f"no vector {name} in the table")
+    return np.asarray(table[key], dtype=float)
+
+
+def read_table(path):
+    """Read a wrdata table written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            names = [vector_name(name) for name in handle.readline().split()]
+            start = handle.tell()
+            if not handle.readline().strip():
+                raise ValueError("no data rows")
+            handle.seek(start)
+            rows = np.loadtxt(handle, comments=None, ndmin=2)
+    except OSError as error:
+        raise ValueError(f"{path}: cannot read ({error})") from error
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from error
+
+    # header and rows
+    if not names or names[0] != "time":
+        raise ValueError(f"{path}: header does not start with time")
+    if len(set(names)) != len(names):
+        raise ValueError(f"{path}: repeated vector names {names}")
+    if rows.shape[1] != len(names):
+        raise ValueError(f"{path}: {rows.shape[1]} fields a row, {len(names)} names")
+    if rows.shape[0] < 2:
+        raise ValueError(f"{path}: fewer than two rows")
+    if not np.isfinite(rows).all():
+        raise ValueError(f"{path}: NaN or infinite value")
+    if np.any(np.diff(rows[:, 0]) <= 0):
+        raise ValueError(f"{path}: time is not increasing")
+
+    return dict(zip(names, rows.T.copy()))
+
+
+# ----------------------------------------------------------------------------
+# Edges, rings and buses
+# ----------------------------------------------------------------------------
+
+def crossings(t, v, level, edge="both"):
+    """Times at which v crosses level, linearly interpolated."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1:
+        raise ValueError("time and waveform differ in shape")
+
+    above = v >= level
+    rise = ~above[:-1] & above[1:]
+    fall = above[:-1] & ~above[1:]
+    try:
+        picked = {"rise": rise, "fall": fall, "both": rise | fall}[edge]
+    except KeyError:
+        raise ValueError(f"edge must be rise, fall or both, not {edge}") from None
+
+    i = np.flatnonzero(picked)
+    return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+def ring_steps(t, nodes, level, t_start, times):
+    """Phase steps of a ring after t_start, up to each of times."""
+    if len(nodes) != RING_STAGES:
+        raise ValueError(f"a ring has {RING_STAGES} nodes, not {len(nodes)}")
+    steps = np.sort(np.concatenate([crossings(t, node, level) for node in nodes]))
+    steps = steps[steps > t_start]
+    return np.searchsorted(steps, np.atleast_1d(times), side="right").astype(int)
+
+
+def bus_value(table, names, times, level, signed=False):
+    """Integer on a bus, names LSB first, at each of times."""
+    t = vector(table, "time")
+    times = np.atleast_1d(np.asarray(times, dtype=float))
+    if not names:
+        raise ValueError("a bus needs at least one bit")
+    if times.min() < t[0] or times.max() > t[-1]:
+        raise ValueError("bus read outside the run")
+
+    value = np.zeros(times.shape, dtype=np.int64)
+    for bit, name in enumerate(names):
+        value |= (np.interp(times, t, vector(table, name)) > level).astype(np.int64) << bit
+
+    width = len(names)
+    if signed:
+        value = np.where(value >= 1 << (width - 1), value - (1 << width), value)
+    return value
+
+
+def charge(t, current, times):
+    """Integral of the current from the start of the run to each time."""
+    area = np.concatenate([[0.0], np.cumsum(np.diff(t) * (current[1:] + current[:-1]) / 2)])
+    return np.interp(times, t, area)
+
+
+# ----------------------------------------------------------------------------
+# Whole-circuit run
+# ----------------------------------------------------------------------------
+
+def top_figures(table, vdd, supply, clock, run, ring_a, ring_b,
+                monitor_a, monitor_b, count_bus, settle_ns):
+    """Figures of the whole-circuit run, keyed by figure name."""
+    t = vector(table, "time")
+    half = vdd / 2
+
+    # decision instants
+    decisions = crossings(t, vector(table, clock), half, "rise")
+    if len(decisions) < 2:
+        raise ValueError(f"{clock} has fewer than two rising edges")
+    period = (decisions[-1] - decisions[0]) / (len(decisions) - 1)
+    readings = decisions + period / 2 + settle_ns * 1e-9
+
+    # counted samples
+    running = np.interp(decisions, t, vector(table, run)) > half
+    code_a = bus_value(table, monitor_a, decisions, half)
+    code_b = bus_value(table, monitor_b, decisions, half)
+    advancing = np.r_[False, (np.diff(code_a) != 0) & (np.diff(code_b) != 0)]
+    # A sample whose count settles after the end of the run cannot be read, so
+    # it is left out rather than read from a clamped table.
+    counted = np.flatnonzero(running & advancing & (readings <= t[-1]))
+    if len(counted) == 0:
+        raise NoSamples("no sample with RUN high and both monitors advancing")
+    last = counted[-1]
+
+    # sequencer count
+    count = int(bus_value(table, count_bus, readings[last], half, signed=True)[0])
+
+    # rings' own beat
+    releases = crossings(t, vector(table, run), half, "rise")
+    releases = releases[releases < decisions[counted[0]]]
+    if len(releases) == 0:
+        raise ValueError(f"{run} does not rise before the first counted sample")
+
+    def steps(ring):
+        nodes = [vector(table, node) for node in ring]
+        return ring_steps(t, nodes, half, releases[-1], decisions[last])[0]
+
+    beat = int(steps(ring_a) - steps(ring_b))
+
+    # supply current over the counted periods
+    current = vector(table, supply)
+    spans = decisions[counted] - decisions[counted - 1]
+    charges = charge(t, current, decisions[counted]) - charge(t, current, decisions[counted - 1])
+    mean_current = charges.sum() / spans.sum()
+    if mean_current < 0:
+        raise ValueError(f"{supply} averages below zero but must be positive into the circuit")
+
+    return {
+        "samples":         len(counted),
+        "count":           count,
+        "beat":            beat,
+        "count_error_lsb": abs(count - beat),
+        "count_abs":       abs(count),
+        "analog_power_uw": vdd * mean_current * 1e6,
+    }
