@@ -1,0 +1,60 @@
+# -----------------------------------------------------------------------------
+# Makefile  Noriq build, tests and sign-off
+# -----------------------------------------------------------------------------
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/noriq.toml
+
+GENERATED := spice/noriq_array.spice spice/noriq_analog.spice benches/select.inc
+
+.PHONY: all generated check-generated test pytest top signoff clean
+
+all: generated cosim
+
+include rtl/Makefile.inc
+
+# -----------------------------------------------------------------------------
+# Generated netlists
+# -----------------------------------------------------------------------------
+
+generated: $(GENERATED)
+
+spice/noriq_array.spice: tools/gen_array.py
+	$(PYTHON) tools/gen_array.py > $@
+
+spice/noriq_analog.spice benches/select.inc &: tools/gen_analog.py
+	$(PYTHON) tools/gen_analog.py
+
+# The committed netlists must equal what their generators write now.
+check-generated:
+	@mkdir -p build/generated
+	$(PYTHON) tools/gen_array.py > build/generated/noriq_array.spice
+	cmp build/generated/noriq_array.spice spice/noriq_array.spice
+	cp spice/noriq_analog.spice build/generated/noriq_analog.committed
+	cp benches/select.inc build/generated/select.committed
+	$(PYTHON) tools/gen_analog.py
+	cmp spice/noriq_analog.spice build/generated/noriq_analog.committed
+	cmp benches/select.inc build/generated/select.committed
+
+# -----------------------------------------------------------------------------
+# Tests
+# -----------------------------------------------------------------------------
+
+pytest:
+	PYTHONPATH=python $(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+test: check-generated rtl-lint rtl-test pytest
+
+# -----------------------------------------------------------------------------
+# Whole circuit and sign-off
+# -----------------------------------------------------------------------------
+
+top: all
+	$(SIGNOFF) sim $(CONFIG) top --corner tt
+
+signoff: all
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build

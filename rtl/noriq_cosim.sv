@@ -1,0 +1,41 @@
+// -----------------------------------------------------------------------------
+// noriq_cosim.sv  Sequencer wrapper for ngspice d_cosim
+// -----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+// The Icarus shim of d_cosim carries at most 32 bits a port, so the output is
+// split into five ports. The instance still sees one output vector, made of the
+// ports in declaration order with each port MSB first.
+module noriq_cosim (
+  input  logic [11:0] din,
+  output logic [17:0] dout_status,
+  output logic [31:0] dout_sel3,
+  output logic [31:0] dout_sel2,
+  output logic [31:0] dout_sel1,
+  output logic [31:0] dout_sel0
+);
+
+  logic         [127:0] sel;
+  logic                 run;
+  logic signed   [15:0] count;
+  logic                 sample;
+
+  noriq_seq sequencer (
+    .clk    (din[10]),
+    .en     (din[11]),
+    .qa     (din[4:0]),
+    .qb     (din[9:5]),
+    .sel    (sel),
+    .run    (run),
+    .count  (count),
+    .sample (sample)
+  );
+
+  assign dout_status = {sample, count, run};
+  assign dout_sel3   = sel[127:96];
+  assign dout_sel2   = sel[95:64];
+  assign dout_sel1   = sel[63:32];
+  assign dout_sel0   = sel[31:0];
+
+endmodule
