@@ -1,0 +1,120 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# top.py  Whole circuit with the sequencer in co-simulation
+# ----------------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+
+from noriq import waves  # noqa: E402
+
+# EN rises after three clock periods; the sequencer then waits 2 + 256 + 8
+# samples before RUN, and 100 samples are counted after it.
+EN_RISE_NS = 130
+STOP_NS = EN_RISE_NS + 50 * (2 + 256 + 8 + 104)
+SETTLE_NS = 2.0
+
+RING_A = [f"xdut.pa{i}" for i in range(5)]
+RING_B = [f"xdut.pb{i}" for i in range(5)]
+MONITOR_A = [f"ma{i}" for i in range(4)]
+MONITOR_B = [f"mb{i}" for i in range(4)]
+COUNT = [f"cnt{i}" for i in range(16)]
+CLOCK = "xdut.xs.clks"
+
+DECK = """* Noriq whole circuit, sequencer in co-simulation
+
+.include {header}
+.include {netlist}
+.include {root}/spice/noriq_array.spice
+.include {root}/spice/noriq_sampler.spice
+.include {root}/spice/noriq_analog.spice
+.include bridges.inc
+
+* supply, with the IP's own current sensed
+VDD VDD 0 {{vdd}}
+VVSS VSS 0 0
+VSENSE VDD VDDA 0
+
+* reference, 10 uA from 1 Mohm, counted in the IP's supply
+IREF VDDA IREF 10u
+RREF VDDA IREF 1meg
+
+* clock and enable through 500 ohm with 1 ns edges
+VCLK CLKD 0 pulse(0 {{vdd}} 25n 1n 1n 24n 50n)
+RCLK CLKD CLK 500
+VEN END 0 pwl(0 0 {en_rise}n 0 {en_edge}n {{vdd}})
+REN END EN 500
+
+* analog blocks
+XDUT IREF CLK RUN QA0 QA1 QA2 QA3 QA4 QB0 QB1 QB2 QB3 QB4
++ MA0 MA1 MA2 MA3 MB0 MB1 MB2 MB3 VDDA VSS
+{select}
++ noriq_analog
+
+* monitor outputs see a flip-flop input each
+{monitor_loads}
+
+.control
+set num_threads=1
+option klu
+save {saved}
+tran 20p {stop}n 0 100p
+set wr_singlescale
+set wr_vecnames
+wrdata table.txt {saved}
+.endc
+.end
+"""
+
+
+def select_lines():
+    names = [f"SELN{k}" for k in range(128)]
+    return "\n".join("+ " + " ".join(names[i:i + 16]) for i in range(0, 128, 16))
+
+
+def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    cosim = ROOT / "build/cosim/noriq_cosim.vvp"
+    if not cosim.is_file():
+        sys.exit(f"top: {cosim} is missing; run make cosim")
+    bridges = (ROOT / "benches/cosim_bridges.inc").read_text()
+    (folder / "bridges.inc").write_text(bridges.replace("{ROOT}", str(ROOT)))
+
+    loads = "\n".join(f"XL{name.upper()} {name.upper()} L{name.upper()} VDD VSS noriq_bridge_buf"
+                      for name in MONITOR_A + MONITOR_B)
+    saved = " ".join(["v(clk)", f"v({CLOCK})", "v(run)", "i(vsense)", "v(sample)"]
+                     + [f"v({n})" for n in RING_A + RING_B + MONITOR_A + MONITOR_B + COUNT])
+    deck = DECK.format(header=header, netlist=netlist, root=ROOT, en_rise=EN_RISE_NS,
+                       en_edge=EN_RISE_NS + 1, select=select_lines(), monitor_loads=loads,
+                       saved=saved, stop=STOP_NS)
+    (folder / "top.sp").write_text(deck)
+
+    # d_cosim prints an error and still exits 0 when it cannot load the design
+    result = subprocess.run(["ngspice", "-b", "top.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "top.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "Unable to open" in result.stdout + result.stderr:
+        sys.exit("top: ngspice failed, see top.log")
+
+    table = waves.read_table(folder / "table.txt")
+    try:
+        figures = waves.top_figures(table, vdd, supply="i(vsense)", clock=CLOCK, run="run",
+                                    ring_a=RING_A, ring_b=RING_B, monitor_a=MONITOR_A,
+                                    monitor_b=MONITOR_B, count_bus=COUNT, settle_ns=SETTLE_NS)
+    except waves.NoSamples as error:
+        sys.exit(f"top: no counted samples ({error})")
+
+    for name in ("count", "beat", "samples", "count_error_lsb", "count_abs", "analog_power_uw"):
+        print(f"{name} = {figures[name]}")
+
+
+if __name__ == "__main__":
+    main()
