@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -13,18 +14,20 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from noriq import waves  # noqa: E402
 
-# EN rises after three clock periods; the sequencer then waits 2 + 256 + 8
-# samples before RUN, and 100 samples are counted after it.
-EN_RISE_NS = 130
-STOP_NS = EN_RISE_NS + 50 * (2 + 256 + 8 + 104)
-SETTLE_NS = 2.0
+PERIOD_NS      = 50
+EN_RISE_NS     = 130
+SYNC_SAMPLES   = 2
+COUNTED        = 100
+SPARE_SAMPLES  = 3
+SETTLE_NS      = 2.0
+MAX_STEP       = "200p"
 
-RING_A = [f"xdut.pa{i}" for i in range(5)]
-RING_B = [f"xdut.pb{i}" for i in range(5)]
+RING_A    = [f"xdut.pa{i}" for i in range(5)]
+RING_B    = [f"xdut.pb{i}" for i in range(5)]
 MONITOR_A = [f"ma{i}" for i in range(4)]
 MONITOR_B = [f"mb{i}" for i in range(4)]
-COUNT = [f"cnt{i}" for i in range(16)]
-CLOCK = "xdut.xs.clks"
+COUNT     = [f"cnt{i}" for i in range(16)]
+CLOCK     = "xdut.xs.clks"
 
 DECK = """* Noriq whole circuit, sequencer in co-simulation
 
@@ -59,17 +62,35 @@ XDUT IREF CLK RUN QA0 QA1 QA2 QA3 QA4 QB0 QB1 QB2 QB3 QB4
 * monitor outputs see a flip-flop input each
 {monitor_loads}
 
+.options klu bypass=1
 .control
 set num_threads=1
-option klu
 save {saved}
-tran 20p {stop}n 0 100p
+tran {step} {stop}n 0 {step}
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata table.txt {saved}
 .endc
 .end
 """
+
+
+def wake_samples():
+    """The sequencer's own wake wait, read from the RTL so the run length follows it."""
+    text = (ROOT / "rtl/noriq_seq.sv").read_text()
+    found = re.search(r"localparam\s+int\s+WakeSamples\s*=\s*(\d+)\s*;", text)
+    if not found:
+        sys.exit("top: WakeSamples not found in rtl/noriq_seq.sv")
+    return int(found.group(1))
+
+
+def settle_samples():
+    text = (ROOT / "rtl/noriq_seq.sv").read_text()
+    found = re.search(r"localparam\s+int\s+SettleSamples\s*=\s*(\d+)\s*;", text)
+    if not found:
+        sys.exit("top: SettleSamples not found in rtl/noriq_seq.sv")
+    return int(found.group(1))
 
 
 def select_lines():
@@ -89,22 +110,30 @@ def main():
     bridges = (ROOT / "benches/cosim_bridges.inc").read_text()
     (folder / "bridges.inc").write_text(bridges.replace("{ROOT}", str(ROOT)))
 
+    # The run ends a few samples after the last counted one.
+    samples = SYNC_SAMPLES + wake_samples() + settle_samples() + COUNTED + SPARE_SAMPLES
+    stop_ns = EN_RISE_NS + PERIOD_NS * samples
+
     loads = "\n".join(f"XL{name.upper()} {name.upper()} L{name.upper()} VDD VSS noriq_bridge_buf"
                       for name in MONITOR_A + MONITOR_B)
-    saved = " ".join(["v(clk)", f"v({CLOCK})", "v(run)", "i(vsense)", "v(sample)"]
+    saved = " ".join(["v(clk)", f"v({CLOCK})", "v(run)", "i(vsense)"]
                      + [f"v({n})" for n in RING_A + RING_B + MONITOR_A + MONITOR_B + COUNT])
     deck = DECK.format(header=header, netlist=netlist, root=ROOT, en_rise=EN_RISE_NS,
                        en_edge=EN_RISE_NS + 1, select=select_lines(), monitor_loads=loads,
-                       saved=saved, stop=STOP_NS)
+                       saved=saved, step=MAX_STEP, stop=stop_ns)
     (folder / "top.sp").write_text(deck)
 
-    # d_cosim prints an error and still exits 0 when it cannot load the design
+    # d_cosim prints an error and still exits 0 when it cannot load the design.
     result = subprocess.run(["ngspice", "-b", "top.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "top.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "Unable to open" in result.stdout + result.stderr:
+    log = result.stdout + result.stderr
+    (folder / "top.log").write_text(log)
+    if result.returncode != 0 or re.search(r"Unable to open|^\s*Error", log, re.MULTILINE):
         sys.exit("top: ngspice failed, see top.log")
 
     table = waves.read_table(folder / "table.txt")
+    end = waves.vector(table, "time")[-1]
+    if end < stop_ns * 1e-9 * 0.999:
+        sys.exit(f"top: the run stopped at {end * 1e9:.1f} ns of {stop_ns} ns")
     try:
         figures = waves.top_figures(table, vdd, supply="i(vsense)", clock=CLOCK, run="run",
                                     ring_a=RING_A, ring_b=RING_B, monitor_a=MONITOR_A,
@@ -112,6 +141,9 @@ def main():
     except waves.NoSamples as error:
         sys.exit(f"top: no counted samples ({error})")
 
+    cpu = re.search(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", log)
+    if cpu:
+        print(f"cpu_s = {float(cpu.group(1)):.1f}")
     for name in ("count", "beat", "samples", "count_error_lsb", "count_abs", "analog_power_uw"):
         print(f"{name} = {figures[name]}")
 

@@ -15,7 +15,7 @@ module noriq_seq (
   output logic                sample
 );
 
-  localparam int BiasSamples   = 256;
+  localparam int WakeSamples   = 256;
   localparam int SettleSamples = 8;
   localparam int WindowSamples = 256;
   localparam int LastPair      = 127;
@@ -131,7 +131,7 @@ module noriq_seq (
 
       if (!selected) begin
         timer <= timer + 8'd1;
-        if (timer == 8'(BiasSamples - 1)) begin
+        if (timer == 8'(WakeSamples - 1)) begin
           selected <= 1'b1;
           timer    <= '0;
         end

@@ -9,7 +9,7 @@ module tb_seq;
   localparam real Period        = 50.0;
   localparam real RingSteps     = 50.0;
   localparam int  SyncEdges     = 2;
-  localparam int  BiasSamples   = 256;
+  localparam int  WakeSamples   = 256;
   localparam int  SettleSamples = 8;
   localparam int  WindowSamples = 256;
   localparam int  Pairs         = 128;
@@ -160,7 +160,7 @@ module tb_seq;
     #(offset);
     en = 1'b1;
     edges_since_enable = 0;
-    select_edge = SyncEdges + BiasSamples;
+    select_edge = SyncEdges + WakeSamples;
     run_edge    = select_edge + SettleSamples;
 
     for (int edge_index = 1; edge_index <= run_edge; edge_index++) begin
@@ -218,12 +218,13 @@ module tb_seq;
   // ---------------------------------------------------------------------------
 
   function automatic real pair_rate(input int pair);
-    case (pair % 6)
+    case (pair % 7)
       0: return 3.2;
       1: return -4.4;
       2: return 0.3;
       3: return 0.0;
       4: return -2.6;
+      5: return 4.4;
       default: return 1.7;
     endcase
   endfunction
