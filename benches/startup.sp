@@ -57,6 +57,12 @@ echo "vbnc_v = $vbnc_final"
 echo "ia_v = $ia_final"
 echo "ib_v = $ib_final"
 
+* start-up leg, which must be off in operation
+let startup_na = 1e9*@m.xdut.xb.xms.msky130_fd_pr__nfet_01v8[id]
+let startup_vgs = v(iref) - v(xdut.vbnc)
+echo "startup_leg_na = $&startup_na"
+echo "startup_vgs_v = $&startup_vgs"
+
 * last exit from the 1% band
 setplot tran1
 let vbn_error = abs(v(xdut.vbn)/$vbn_final - 1)

@@ -15,7 +15,7 @@ module noriq_seq (
   output logic                sample
 );
 
-  localparam int WakeSamples   = 256;
+  localparam int WakeSamples   = 64;
   localparam int SettleSamples = 8;
   localparam int WindowSamples = 256;
   localparam int LastPair      = 127;

@@ -13,8 +13,8 @@ XMR1 RMID IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1.67 L=2 nf=1
 + ad=0.4843 as=0.4843 pd=3.92 ps=3.92
 
 * VBN filter
-* 50 kohm against the arrays' 9 pF of gate: a 350 kHz pole on reference noise
-XRF IREF VBN VSS sky130_fd_pr__res_high_po_0p35 L=50
+* 12 kohm, near the reference diode's 1/gm: a 1.4 MHz pole with the 9 pF of gate
+XRF IREF VBN VSS sky130_fd_pr__res_high_po_0p35 L=10
 
 * copy branch
 * W 1 of the reference's 1.67: 6 uA is enough to set VBNC
@@ -36,10 +36,13 @@ XMB VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1
 XCB VBNC VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 
 * start-up
-* Conducts only while VBNC lies a threshold below VBN, which happens when the
-* cascodes are off and IREF pulls VBN high. Off by about 0.35 V in operation.
-XMS VDD VBN VBNC VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Conducts only while VBNC lies a threshold below IREF, which happens when the
+* cascodes are off and the reference current pulls IREF high. The gate is on
+* IREF, not VBN, because VBN lags behind the filter and held the loop off for
+* a microsecond after the ramp. Off by about 0.35 V in operation.
+* W 2 L 0.5: ten times the drive of W 0.42 L 1, so VBNC climbs with IREF
+XMS VDD IREF VBNC VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * VMID divider
 * 2 x 200 kohm: 4.5 uA, and a 100 kohm source against SAFF kickback

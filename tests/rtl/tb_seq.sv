@@ -9,7 +9,7 @@ module tb_seq;
   localparam real Period        = 50.0;
   localparam real RingSteps     = 50.0;
   localparam int  SyncEdges     = 2;
-  localparam int  WakeSamples   = 256;
+  localparam int  WakeSamples   = 64;
   localparam int  SettleSamples = 8;
   localparam int  WindowSamples = 256;
   localparam int  Pairs         = 128;
