@@ -8,7 +8,7 @@ CONFIG  := signoff/noriq.toml
 
 GENERATED := spice/noriq_array.spice spice/noriq_analog.spice benches/select.inc
 
-.PHONY: all generated check-generated test pytest top signoff clean
+.PHONY: all generated check-generated test pytest top signoff pair-equivalence clean
 
 all: generated cosim
 
@@ -55,6 +55,14 @@ top: all
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
+
+# Reduced and full-array pair benches without mismatch at every corner; the
+# results are recorded by hand in doc/pair_equivalence.rst.
+pair-equivalence: all
+	for corner in tt ss ff; do \
+	  $(SIGNOFF) sim $(CONFIG) pair --corner $$corner --samples 0 || exit 1; \
+	  $(SIGNOFF) sim $(CONFIG) pair_full --corner $$corner --samples 0 || exit 1; \
+	done
 
 clean:
 	rm -rf build
