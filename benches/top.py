@@ -76,20 +76,12 @@ wrdata table.txt {saved}
 """
 
 
-def wake_samples():
-    """The sequencer's own wake wait, read from the RTL so the run length follows it."""
+def rtl_parameter(name):
+    """A localparam of the sequencer, so the run length follows the RTL."""
     text = (ROOT / "rtl/noriq_seq.sv").read_text()
-    found = re.search(r"localparam\s+int\s+WakeSamples\s*=\s*(\d+)\s*;", text)
+    found = re.search(rf"localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", text)
     if not found:
-        sys.exit("top: WakeSamples not found in rtl/noriq_seq.sv")
-    return int(found.group(1))
-
-
-def settle_samples():
-    text = (ROOT / "rtl/noriq_seq.sv").read_text()
-    found = re.search(r"localparam\s+int\s+SettleSamples\s*=\s*(\d+)\s*;", text)
-    if not found:
-        sys.exit("top: SettleSamples not found in rtl/noriq_seq.sv")
+        sys.exit(f"top: {name} not found in rtl/noriq_seq.sv")
     return int(found.group(1))
 
 
@@ -111,7 +103,8 @@ def main():
     (folder / "bridges.inc").write_text(bridges.replace("{ROOT}", str(ROOT)))
 
     # The run ends a few samples after the last counted one.
-    samples = SYNC_SAMPLES + wake_samples() + settle_samples() + COUNTED + SPARE_SAMPLES
+    samples = (SYNC_SAMPLES + rtl_parameter("WakeSamples") + rtl_parameter("SettleSamples")
+               + COUNTED + SPARE_SAMPLES)
     stop_ns = EN_RISE_NS + PERIOD_NS * samples
 
     loads = "\n".join(f"XL{name.upper()} {name.upper()} L{name.upper()} VDD VSS noriq_bridge_buf"
