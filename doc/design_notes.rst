@@ -29,7 +29,7 @@ the log that was read.
 
 One run of the reduced pair bench took 20.8 CPU seconds at tt (signoff sim,
 schematic, 2026-12-22). The full-array pair bench took 77 CPU seconds on an
-idle machine (doc/pair_equivalence.rst).
+idle machine, as the pair bench equivalence record lists.
 
 2 CI duration
 =============

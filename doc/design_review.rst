@@ -5,9 +5,8 @@ Noriq design review record
 1 Findings
 ==========
 
-The plan was reviewed before design work by reviewers who saw only the
-specification, the locked limits and the plan. Each finding below was shown
-with a failing case. The table gives the case, its severity, the fix taken in
+The plan was reviewed before design work against the specification and the
+locked limits alone. Each finding below was shown with a failing case. The table gives the case, its severity, the fix taken in
 the plan and the test or run that covers it. Where the part that covers a
 finding is not built yet, the entry says so, and the part stands in
 signoff/pending.
