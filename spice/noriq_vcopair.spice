@@ -37,6 +37,7 @@ XMRNA0  SAR0  RUNI  SAN0  VSS  sky130_fd_pr__nfet_01v8 W=1.5  L=0.15 nf=1 ad=0.4
 XMSNA0  SAN0  VNA   VSS   VSS  sky130_fd_pr__nfet_01v8 W=4    L=2    nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58 $ copy of the diode, 12 uA per stage
 XCLA0   PA0   VSS   sky130_fd_pr__cap_mim_m3_1 W=2.4 L=2.4 $ about 13 fF, with the sampler sets about 100 MHz at tt
 
+* stages 1 to 4, sized as stage 0
 XMSPA1  SAP1  VPA   VDD   VDD  sky130_fd_pr__pfet_01v8 W=16   L=2    nf=1 ad=4.64   as=4.64   pd=32.58 ps=32.58
 XMIPA1  PA1   PA0   SAP1  VDD  sky130_fd_pr__pfet_01v8 W=3    L=0.15 nf=1 ad=0.87   as=0.87   pd=6.58  ps=6.58
 XMINA1  PA1   PA0   SAN1  VSS  sky130_fd_pr__nfet_01v8 W=1.5  L=0.15 nf=1 ad=0.435  as=0.435  pd=3.58  ps=3.58
@@ -84,6 +85,7 @@ XMRNB0  SBR0  RUNI  SBN0  VSS  sky130_fd_pr__nfet_01v8 W=1.5  L=0.15 nf=1 ad=0.4
 XMSNB0  SBN0  VNB   VSS   VSS  sky130_fd_pr__nfet_01v8 W=4    L=2    nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58 $ copy of the diode, 12 uA per stage
 XCLB0   PB0   VSS   sky130_fd_pr__cap_mim_m3_1 W=2.4 L=2.4 $ about 13 fF, with the sampler sets about 100 MHz at tt
 
+* stages 1 to 4, sized as stage 0
 XMSPB1  SBP1  VPB   VDD   VDD  sky130_fd_pr__pfet_01v8 W=16   L=2    nf=1 ad=4.64   as=4.64   pd=32.58 ps=32.58
 XMIPB1  PB1   PB0   SBP1  VDD  sky130_fd_pr__pfet_01v8 W=3    L=0.15 nf=1 ad=0.87   as=0.87   pd=6.58  ps=6.58
 XMINB1  PB1   PB0   SBN1  VSS  sky130_fd_pr__nfet_01v8 W=1.5  L=0.15 nf=1 ad=0.435  as=0.435  pd=3.58  ps=3.58
