@@ -10,9 +10,11 @@ GENERATED := spice/noriq_array.spice spice/noriq_analog.spice benches/select.inc
 
 .PHONY: all generated check-generated test pytest top signoff pair-equivalence clean
 
-all: generated cosim
+all: generated netlists cosim
 
 include rtl/Makefile.inc
+include xschem/Makefile.inc
+include crossings/Makefile.inc
 
 # -----------------------------------------------------------------------------
 # Generated netlists
@@ -44,7 +46,7 @@ check-generated:
 pytest:
 	PYTHONPATH=python $(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-test: check-generated rtl-lint rtl-test pytest
+test: check-generated check-netlists rtl-lint rtl-test pytest
 
 # -----------------------------------------------------------------------------
 # Whole circuit and sign-off

@@ -14,6 +14,12 @@ RREF VDD IREF 1meg
 VCLK CLKD 0 pulse(0 {vdd} 25n 1n 1n 24n 50n)
 RCLK CLKD CLK 500
 
+* crossing held straight, through a logic driver's resistance
+VSTR STRD 0 {vdd}
+RSTR STRD STR 1k
+VCRS CRSD 0 0
+RCRS CRSD CRS 1k
+
 * RUN through a logic driver's resistance, released at trun (set by each deck)
 VRUN RUND 0 pwl(0 0 {trun} 0 {trun+1n} {vdd})
 RRUN RUND RUN 1k
@@ -39,7 +45,7 @@ CMB2 MB2 0 2f
 CMB3 MB3 0 2f
 
 * analog blocks
-XDUT IREF CLK RUN QA0 QA1 QA2 QA3 QA4 QB0 QB1 QB2 QB3 QB4
+XDUT IREF CLK RUN STR CRS QA0 QA1 QA2 QA3 QA4 QB0 QB1 QB2 QB3 QB4
 + MA0 MA1 MA2 MA3 MB0 MB1 MB2 MB3 VDD 0
 + SELN0 SELN1 SELN2 SELN3 SELN4 SELN5 SELN6 SELN7 SELN8 SELN9 SELN10 SELN11 SELN12 SELN13 SELN14 SELN15
 + SELN16 SELN17 SELN18 SELN19 SELN20 SELN21 SELN22 SELN23 SELN24 SELN25 SELN26 SELN27 SELN28 SELN29 SELN30 SELN31

@@ -29,7 +29,7 @@ XMN OUT IN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 * ----------------------------------------------------------------------------
 
 * Both vectors are MSB first. din is {EN, CLK, QB[4:0], QA[4:0]}, and the
-* output is {SAMPLE, CNT[15:0], RUN, SEL[127:0]} over the five output ports.
+* output is {SAMPLE, CNT[15:0], RUN, STR, CRS, SEL[127:0]} over the five output ports.
 acosim
 + [
 + d_en d_clk d_qb4 d_qb3 d_qb2 d_qb1 d_qb0 d_qa4 d_qa3 d_qa2 d_qa1 d_qa0
@@ -37,7 +37,7 @@ acosim
 + [
 + d_sample d_cnt15 d_cnt14 d_cnt13 d_cnt12 d_cnt11 d_cnt10 d_cnt9
 + d_cnt8 d_cnt7 d_cnt6 d_cnt5 d_cnt4 d_cnt3 d_cnt2 d_cnt1
-+ d_cnt0 d_run d_sel127 d_sel126 d_sel125 d_sel124 d_sel123 d_sel122
++ d_cnt0 d_run d_str d_crs d_sel127 d_sel126 d_sel125 d_sel124 d_sel123 d_sel122
 + d_sel121 d_sel120 d_sel119 d_sel118 d_sel117 d_sel116 d_sel115 d_sel114
 + d_sel113 d_sel112 d_sel111 d_sel110 d_sel109 d_sel108 d_sel107 d_sel106
 + d_sel105 d_sel104 d_sel103 d_sel102 d_sel101 d_sel100 d_sel99 d_sel98
@@ -118,6 +118,12 @@ XLPB4 VDD QB4 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
 adac_run [d_run] [BRIDGE_RUN] noriq_dac
 XBRUN1 BRIDGE_RUN BRIDGE_RUNN VDD VSS noriq_bridge_buf
 XBRUN2 BRIDGE_RUNN RUN VDD VSS noriq_bridge_buf
+
+adac_cross [d_str d_crs] [BRIDGE_STR BRIDGE_CRS] noriq_dac
+XBSTR1 BRIDGE_STR BRIDGE_STRN VDD VSS noriq_bridge_buf
+XBSTR2 BRIDGE_STRN STR VDD VSS noriq_bridge_buf
+XBCRS1 BRIDGE_CRS BRIDGE_CRSN VDD VSS noriq_bridge_buf
+XBCRS2 BRIDGE_CRSN CRS VDD VSS noriq_bridge_buf
 
 * SELN is active low, since each line passes one inverter
 adac_sel

@@ -38,8 +38,8 @@ while $k < 128
   * unit Vds at MID, cascode Vds from MID to the load node
   let unit_a = v(xdut.xaa.xu{$k}.mid) - @m.xdut.xaa.xu{$k}.xms.msky130_fd_pr__nfet_01v8[vdsat]
   let unit_b = v(xdut.xab.xu{$k}.mid) - @m.xdut.xab.xu{$k}.xms.msky130_fd_pr__nfet_01v8[vdsat]
-  let cascode_a = v(xdut.ia) - v(xdut.xaa.xu{$k}.mid) - @m.xdut.xaa.xu{$k}.xmc.msky130_fd_pr__nfet_01v8[vdsat]
-  let cascode_b = v(xdut.ib) - v(xdut.xab.xu{$k}.mid) - @m.xdut.xab.xu{$k}.xmc.msky130_fd_pr__nfet_01v8[vdsat]
+  let cascode_a = v(xdut.oa) - v(xdut.xaa.xu{$k}.mid) - @m.xdut.xaa.xu{$k}.xmc.msky130_fd_pr__nfet_01v8[vdsat]
+  let cascode_b = v(xdut.ob) - v(xdut.xab.xu{$k}.mid) - @m.xdut.xab.xu{$k}.xmc.msky130_fd_pr__nfet_01v8[vdsat]
 
   * least of each kind and overall
   if unit_a < $worst_unit
@@ -86,7 +86,7 @@ while $k < 128
     let unit_gm_id = @m.xdut.xaa.xu0.xms.msky130_fd_pr__nfet_01v8[gm]/@m.xdut.xaa.xu0.xms.msky130_fd_pr__nfet_01v8[id]
     let unit_vds_v = v(xdut.xaa.xu0.mid)
     let unit_vdsat_v = @m.xdut.xaa.xu0.xms.msky130_fd_pr__nfet_01v8[vdsat]
-    let cascode_vds_v = v(xdut.ia) - v(xdut.xaa.xu0.mid)
+    let cascode_vds_v = v(xdut.oa) - v(xdut.xaa.xu0.mid)
     let cascode_vdsat_v = @m.xdut.xaa.xu0.xmc.msky130_fd_pr__nfet_01v8[vdsat]
     let startup_vgs_v = v(xdut.vbn) - v(xdut.vbnc)
     let startup_vth_v = @m.xdut.xb.xms.msky130_fd_pr__nfet_01v8[vth]

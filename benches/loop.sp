@@ -15,7 +15,7 @@ XB IREF VBN VBNC VMID VDD 0 noriq_bias
 * arrays, pair 0 selected
 VSEL0 SEL0 0 0
 VSELX SELX 0 {vdd}
-XAA IA VBN VBNC 0 SEL0 SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX
+XAA OA VBN VBNC 0 SEL0 SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX
 + SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX
 + SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX
 + SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX
@@ -23,7 +23,7 @@ XAA IA VBN VBNC 0 SEL0 SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SE
 + SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX
 + SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX
 + SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX noriq_array
-XAB IB VBN VBNC 0 SEL0 SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX
+XAB OB VBN VBNC 0 SEL0 SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX
 + SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX
 + SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX
 + SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX
@@ -31,6 +31,11 @@ XAB IB VBN VBNC 0 SEL0 SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SE
 + SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX
 + SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX
 + SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX SELX noriq_array
+
+* crossing held straight
+VSTR STR 0 {vdd}
+VCRS CRS 0 0
+XC OA OB IA IB STR STR CRS CRS VDD 0 noriq_cross
 
 * loop breaks
 * The series source and the injected current at each break give the loop gain by

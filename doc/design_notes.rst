@@ -5,48 +5,60 @@ Noriq design notes
 1 Simulation cost
 =================
 
-The cost of the two long benches was taken from the CI run of 2026-12-22 on
-the schematic (eight cores, every run single-threaded, 200 ps maximum step
-with KLU and bypass). The whole-circuit bench prints the CPU time of its own
-ngspice run, and the table below lists it for each of its nine runs. Eight of
-them ran side by side, so each took longer than it would on an idle machine.
+Every run is single-threaded, at a 200 ps maximum step with KLU and bypass, on
+the schematic. The table below lists the CPU time that ngspice printed for one
+run of each long bench at each corner without mismatch (signoff sim,
+2026-12-23), with up to seven other simulations sharing the eight cores.
 
-=======  ==============  ==============  ==============
-Corner   no mismatch     seed 1          seed 2
-=======  ==============  ==============  ==============
-tt       1555 s          1542 s          1712 s
-ss       1291 s          1387 s          1394 s
-ff       1169 s          1393 s          1471 s
-=======  ==============  ==============  ==============
+==========================  =========  =========  =========
+Bench                       tt         ss         ff
+==========================  =========  =========  =========
+top (whole circuit)         1282 s     (CI)       (CI)
+pair (reduced arrays)       52 s       53 s       54 s
+pair, full arrays           184 s      201 s      192 s
+==========================  =========  =========  =========
 
-A whole-circuit run simulates 177 samples (two for the EN synchroniser, the
+The whole-circuit run simulates 177 samples (two for the EN synchroniser, the
 64-sample wake, the 8-sample settle and 103 counted samples), 8.98 us in all.
-At 26 to 29 CPU minutes at tt it exceeds the 12 minutes that the plan allowed
-for it, because the running rings cost about 180 CPU seconds per simulated
-microsecond, not the 65 that were measured without the sampler and the
-sequencer. The nominal ff run finished last and its CPU line was not kept in
-the log that was read.
+At about 21 CPU minutes at tt it is still above the 12 minutes that the plan
+allowed, because the running rings with the sampler, the monitors and the
+co-simulated sequencer cost about 180 CPU seconds per simulated microsecond
+against 65 measured without them. The whole-circuit runs at ss and ff are
+timed by CI, and their figures (cpu_s) stand in the CI log.
 
-One run of the reduced pair bench took 20.8 CPU seconds at tt (signoff sim,
-schematic, 2026-12-22). The full-array pair bench took 77 CPU seconds on an
-idle machine, as the pair bench equivalence record lists.
+The pair bench simulates 3.66 us: the rings run straight, crossed and then one
+at a time, each for six clock periods after a settle of the load loops. The 40
+dies of each corner and the nominal run make 123 runs, about 110 CPU minutes,
+so the pair bench costs about as much as the nine whole-circuit runs.
 
 2 CI duration
 =============
 
-The whole CI run took about 53 minutes of wall time in a fresh clone, of which
-the sign-off run took 2974 s. This is above the 30 minutes that CI aims at.
-The nine whole-circuit runs set it, since eight run in the first round and the
+The last whole CI run took about 53 minutes of wall time (2026-12-22), above
+the 30 minutes that CI aims at and the 40 minutes asked for this release. The
+nine whole-circuit runs set it, since eight run in the first round and the
 ninth alone in a second round.
 
 3 Power
 =======
 
 The whole-circuit bench averages the IP's supply current, IREF included, over
-the counted samples. The analog blocks drew 307.8 uW at tt without mismatch,
-222 to 225 uW at ss and 402 to 407 uW at ff (CI run of 2026-12-22,
-schematic). The specification states power at tt only, where the row is met,
-but the analog blocks alone already exceed the 215 uW of their budget lines.
-The VCO pair's NMOS mirror branches run at 12 uA each, and the sampler with its
-monitors draws about 35 uW at tt (sampler bench, schematic). The sequencer's
-power from the flow is not built yet, so the total against 400 uW is open.
+the counted samples. The analog blocks drew 337.4 uW at tt without mismatch
+(top bench, schematic, 2026-12-23), under the 400 uW of the row but above the
+budget lines of the plan. The follower tails now run at 12 uA each and the
+VMID replica draws about 2 uA more than the divider it replaced. The
+sequencer's power from the flow is not built yet, so the total against
+400 uW is open.
+
+4 VMID
+======
+
+VMID is set by three resistors from a replica of the inner PMOS (VRT), from
+VDD and from VSS, so that VMID = 0.33 VRT + 0.37 VDD. The plan asked for the
+midpoint of the replica's trip point and mid-supply, which is
+0.5 VRT + 0.25 VDD in the same form. That midpoint left alternate steps
+unequal by m = 0.19 at ss, because the stage's effective trip point moves less
+over the corners than the replica alone, so the weights were fitted to equal
+steps at tt, ss and ff (failure note on unequal phase steps). The pair bench
+gives m = 0.025, 0.005 and 0.053 at tt, ss and ff, and 0.004 to 0.050 at the
+four corner crossings (schematic, 2026-12-23).

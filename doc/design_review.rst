@@ -109,6 +109,140 @@ signoff/pending.
      - Superseded.
      - see DR14 and DR15.
 
-The later findings (DR13 to DR24) concern the crossing switches, the replica
-VMID, the lock range, per-die entropy and the model. Their parts are not built
-in this release, and each stands in signoff/pending.
+2 Second round
+==============
+
+Four further cases were worked through the plan by hand (DR13 to DR16), three
+came from reading and timing the first netlists (DR17 to DR19), and one more
+reading of the revised plan gave DR20 to DR24. The table follows the layout of
+the first. Parts that come with the pair model, the rest of the sequencer or
+the drawn core are named as not built, and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR13
+     - The rings share a supply and can injection-lock when their difference
+       is small, which takes the entropy out of the stream while every row
+       passes, and an offset bench with both rings running reads a locked
+       offset as zero.
+     - serious
+     - The stream runs on the pair and orientation with the largest half
+       count. The systematic offset is measured with one ring running at a
+       time. A lock bench on the extracted core imposes a small difference.
+     - pair bench offset_pct, one ring at a time (built). The stream choice in
+       the sequencer, its logic-bench case and the lock bench with its row
+       are not built yet.
+   * - DR14
+     - The VCO pair's own offset (3.4% for the pair on the first cut) is larger
+       than the units' sigma, so every die would hold mostly ones or mostly
+       zeros.
+     - serious
+     - Crossing switches exchange the arrays for the second half of each key
+       bit, which cancels the pair's own offset. The load, copy and NMOS diode
+       were enlarged to hold the remainder to 1.2%.
+     - noriq_cross, pair bench (freq_diff_pct from straight minus crossed,
+       vco_offset_pct, ring_offset_pct), project row vco_offset_sigma_max. The
+       logic-bench case with a large VCO offset is not built yet.
+   * - DR15
+     - Pooled response rows hide dies that hold mostly ones.
+     - serious
+     - Joint entropy within each die, mean of 40; worst die's fraction of ones.
+     - model rows and the project row ones_worst_die, not built yet.
+   * - DR16
+     - Unequal alternate phase steps bias the count's LSB whatever the jitter.
+     - serious
+     - VMID from a replica of the stage; the ten step widths measured and used
+       by the stream model.
+     - replica VMID in noriq_bias, pair bench step_asymmetry, project row
+       step_asymmetry at every corner, corner-crossing record. The stream
+       model on measured widths is not built yet.
+   * - DR17
+     - The full netlist costs 4.1 CPU minutes per simulated microsecond at a
+       50 ps step, so the top run and a 40-die full-array pair run would not
+       fit CI.
+     - serious
+     - 200 ps maximum step with KLU and bypass; the wake from the startup
+       bench; the 40-die pair bench on the selected units with the others as
+       estimated load.
+     - CPU times in the design notes, the pair equivalence record.
+   * - DR18
+     - The first-cut rings ran at 69 MHz at tt, against the 100 MHz of the
+       budgets.
+     - moderate
+     - Rings sized with the sampler as load.
+     - pair bench frequencies and the project rows ring_frequency_min and
+       ring_frequency_max (80 to 125 MHz) at every corner.
+   * - DR19
+     - The VCO pair netlist was written by a script.
+     - minor
+     - Every leaf cell is an xschem schematic, netlisted by make.
+     - xschem/ sources and the check-netlists target of make test.
+   * - DR20
+     - The top run and the lock bench exceed their time budgets.
+     - serious
+     - 200 ps step with KLU and bypass; the lock sweep as a recorded make
+       target with one CI point.
+     - CPU time of each top run in the design notes; the lock bench is not
+       built yet.
+   * - DR21
+     - The ring alarm fired on every die because the rings are stopped by
+       design during the wake and each settle.
+     - serious
+     - Static samples count only while RUN was high at the previous sample.
+     - logic bench, not built yet.
+   * - DR22
+     - The model put the whole systematic offset on ring A, where the crossing
+       cancels it, so an offset between the arrays moved no model figure.
+     - serious
+     - The rings' part and the arrays' part of the offset are split.
+     - model and the array-length fault, not built yet.
+   * - DR23
+     - The reduced and full pair benches draw different dies from one seed.
+     - moderate
+     - Equivalence checked without mismatch; off-unit leakage printed.
+     - pair-equivalence make target and its record.
+   * - DR24
+     - A bare replica threshold leaves the steps as unequal as a divider does.
+     - moderate
+     - VMID between the replica's trip point and mid-supply. Measured, the
+       halfway point left m = 0.19 at ss, so the weights were fitted to the
+       three corners: VMID = 0.33 VRT + 0.37 VDD (design note on unequal phase
+       steps).
+     - step_asymmetry row at every corner, corner-crossing record.
+
+3 Cases on the plan
+===================
+
+Three of the cases raised on the plan concern circuits and benches. The table
+gives what was built for each and the run that shows it. The fourth case, on
+pooled response figures, comes with the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - Case
+     - Built
+     - Run
+   * - Rings locking at small differences
+     - The offset is measured with one ring running at a time, both fed by
+       array A's unit in turn. Over 40 dies the one-at-a-time and the
+       straight-and-crossed offsets agree with a correlation of 0.995, so no
+       die locked. The lock bench and the stream's pair choice are not built.
+     - pair bench, 40 dies, tt, schematic, 2026-12-23
+   * - VCO pair offset against the budget
+     - Crossing switches and the straight and crossed halves in the pair
+       bench. The pair's own offset is 1.15% (one sigma) at tt against the
+       1.2% row.
+     - pair bench, 40 dies, schematic, 2026-12-23
+   * - Unequal phase steps
+     - Replica VMID, step widths against the SAFF threshold in the pair bench,
+       and the step_asymmetry row at 0.1. The stream model is not built.
+     - pair bench without mismatch at tt, ss and ff, schematic, 2026-12-23

@@ -9,7 +9,7 @@
 // ports in declaration order with each port MSB first.
 module noriq_cosim (
   input  logic [11:0] din,
-  output logic [17:0] dout_status,
+  output logic [19:0] dout_status,
   output logic [31:0] dout_sel3,
   output logic [31:0] dout_sel2,
   output logic [31:0] dout_sel1,
@@ -18,6 +18,8 @@ module noriq_cosim (
 
   logic         [127:0] sel;
   logic                 run;
+  logic                 straight;
+  logic                 crossed;
   logic signed   [15:0] count;
   logic                 sample;
 
@@ -28,11 +30,13 @@ module noriq_cosim (
     .qb     (din[9:5]),
     .sel    (sel),
     .run    (run),
+    .straight (straight),
+    .crossed  (crossed),
     .count  (count),
     .sample (sample)
   );
 
-  assign dout_status = {sample, count, run};
+  assign dout_status = {sample, count, run, straight, crossed};
   assign dout_sel3   = sel[127:96];
   assign dout_sel2   = sel[95:64];
   assign dout_sel1   = sel[63:32];

@@ -11,6 +11,8 @@ module noriq_seq (
   input  logic         [4:0]  qb,
   output logic       [127:0]  sel,
   output logic                run,
+  output logic                straight,
+  output logic                crossed,
   output logic signed [15:0]  count,
   output logic                sample
 );
@@ -171,5 +173,10 @@ module noriq_seq (
   // ---------------------------------------------------------------------------
 
   assign sel = selected ? (128'd1 << pair) : '0;
+
+  // Both arrays feed their own rings for now; the crossed half of each key
+  // bit comes with the key register.
+  assign straight = selected;
+  assign crossed  = 1'b0;
 
 endmodule

@@ -254,3 +254,81 @@ def test_read_table_from_ngspice(tmp_path):
     assert waves.crossings(t, table["in"], 0.9, "fall") == pytest.approx([6.15e-9, 16.15e-9], abs=1e-12)
     assert table["out"] == pytest.approx(table["in"] / 2, abs=1e-6)
     assert table["i(vin)"] == pytest.approx(-table["in"] / 2000, abs=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Free-running ring
+# ----------------------------------------------------------------------------
+
+STEP = 1e-9
+EDGE = 200e-12
+
+
+def ring_nodes(steps, order=(0, 1, 2, 3, 4)):
+    """Five nodes whose crossings follow the given step widths, node 0 rising first."""
+    events = 2e-9 + np.concatenate([[0.0], np.cumsum(steps)])
+    t = np.arange(0, events[-1] + 2e-9, 5e-12)
+    nodes = []
+    for node in range(5):
+        mine = events[node::5]
+        level = np.zeros_like(t) if node % 2 == 0 else np.full_like(t, VDD)
+        for j, time in enumerate(mine):
+            rising = (node + 5 * j) % 2 == 0
+            ramp = np.clip((t - time) / EDGE + 0.5, 0, 1) * VDD
+            level = np.where(t >= time - EDGE / 2, ramp if rising else VDD - ramp, level)
+        nodes.append(level)
+    return t, [nodes[k] for k in order]
+
+
+def alternate(m, count):
+    return STEP * np.where(np.arange(count) % 2 == 0, 1 + m, 1 - m)
+
+
+def test_ring_frequency_of_equal_steps():
+    t, nodes = ring_nodes(alternate(0.0, 62))
+    assert waves.ring_frequency(t, nodes, VDD / 2, 4e-9, 54e-9) == pytest.approx(100e6, rel=1e-6)
+
+
+@pytest.mark.parametrize("m", [0.2, -0.2, 0.05])
+def test_step_asymmetry_known_answer(m):
+    t, nodes = ring_nodes(alternate(m, 62))
+    assert waves.step_asymmetry(t, nodes, VDD / 2, 0, t[-1]) == pytest.approx(abs(m), abs=1e-4)
+    # a window of whole periods reads the mean frequency whatever the steps
+    assert waves.ring_frequency(t, nodes, VDD / 2, 4.3e-9, 44.3e-9) == pytest.approx(100e6, rel=1e-6)
+
+
+@pytest.mark.parametrize("shift", [0.09, -0.09])
+def test_threshold_off_centre_unbalances_the_steps(shift):
+    # A threshold 5% of VDD off the ramps' centre moves rising and falling
+    # crossings 10 ps apart each way, so alternate steps differ by 40 ps.
+    t, nodes = ring_nodes(alternate(0.0, 62))
+    threshold = np.full_like(t, VDD / 2 + shift)
+    assert waves.step_asymmetry(t, nodes, threshold, 0, t[-1]) == pytest.approx(0.02, abs=1e-4)
+
+
+def test_ring_out_of_order_raises():
+    t, nodes = ring_nodes(alternate(0.0, 62), order=(0, 2, 1, 3, 4))
+    with pytest.raises(ValueError, match="out of order"):
+        waves.step_asymmetry(t, nodes, VDD / 2, 0, t[-1])
+
+
+def test_ring_too_short_or_misnamed_raises():
+    t, nodes = ring_nodes(alternate(0.0, 62))
+    with pytest.raises(ValueError, match="less than one ring period"):
+        waves.ring_frequency(t, nodes, VDD / 2, 4e-9, 12e-9)
+    with pytest.raises(ValueError, match="less than one ring period"):
+        waves.ring_frequency(t, nodes, VDD / 2, 0, 20e-9)
+    with pytest.raises(ValueError, match="a ring has 5 nodes"):
+        waves.ring_frequency(t, nodes[:4], VDD / 2, 0, t[-1])
+
+
+def test_kickback_glitch_is_dropped():
+    t, nodes = ring_nodes(alternate(0.1, 62))
+    clean = waves.step_asymmetry(t, nodes, VDD / 2, 0, t[-1])
+    glitched = nodes[2].copy()
+    pulse = (t > 20.3e-9) & (t < 20.4e-9)
+    glitched[pulse] = VDD - glitched[pulse]
+    nodes[2] = glitched
+    assert waves.step_asymmetry(t, nodes, VDD / 2, 0, t[-1]) == pytest.approx(clean, abs=1e-9)
+    with pytest.raises(ValueError, match="out of order"):
+        waves.step_asymmetry(t, nodes, VDD / 2, 0, t[-1], glitch=10e-12)

@@ -119,6 +119,73 @@ def charge(t, current, times):
 
 
 # ----------------------------------------------------------------------------
+# Free-running ring
+# ----------------------------------------------------------------------------
+
+def ring_events(t, nodes, threshold, t_start, t_stop, glitch=0.5e-9):
+    """Threshold crossings of a ring's nodes as (time, node, rising), in order."""
+    if len(nodes) != RING_STAGES:
+        raise ValueError(f"a ring has {RING_STAGES} nodes, not {len(nodes)}")
+    threshold = np.broadcast_to(np.asarray(threshold, dtype=float), np.shape(t))
+
+    events = []
+    for index, node in enumerate(nodes):
+        difference = np.asarray(node, dtype=float) - threshold
+        mine = sorted([(time, True) for time in crossings(t, difference, 0.0, "rise")]
+                      + [(time, False) for time in crossings(t, difference, 0.0, "fall")])
+
+        # Kickback can take a node back across the threshold for a moment.
+        # Such a pair of crossings, closer than glitch, is dropped whole.
+        kept = []
+        for time, rising in mine:
+            if kept and time - kept[-1][0] < glitch:
+                kept.pop()
+            else:
+                kept.append((time, rising))
+        events += [(time, index, rising) for time, rising in kept if t_start <= time <= t_stop]
+    events.sort()
+
+    # In a ring with one edge travelling, each crossing is on the next node and
+    # of the other sense. Anything else is a ring with several edges, or none.
+    for (_, node, rising), (_, following, next_rising) in zip(events, events[1:]):
+        if following != (node + 1) % RING_STAGES or next_rising == rising:
+            raise ValueError("ring crossings out of order; not a single travelling edge")
+    return events
+
+
+def ring_frequency(t, nodes, threshold, t_start, t_stop, glitch=0.5e-9, margin=5e-9):
+    """Mean frequency from t_start to t_stop, phase interpolated at both ends.
+
+    SAFF kickback moves single periods in a pattern that repeats with the
+    sample clock, so a window of whole clock periods averages it out, which a
+    count of whole ring periods would not.
+    """
+    events = ring_events(t, nodes, threshold, t_start - margin, t_stop + margin, glitch)
+    times = np.array([event[0] for event in events])
+    if len(times) < 2 or times[0] > t_start or times[-1] < t_stop:
+        raise ValueError("less than one ring period in the window")
+    inside = np.count_nonzero((times >= t_start) & (times <= t_stop))
+    if inside < 2 * RING_STAGES:
+        raise ValueError("less than one ring period in the window")
+    steps = np.interp([t_start, t_stop], times, np.arange(len(times)))
+    return (steps[1] - steps[0]) / (2 * RING_STAGES) / (t_stop - t_start)
+
+
+def step_asymmetry(t, nodes, threshold, t_start, t_stop, glitch=0.5e-9):
+    """Asymmetry m of alternate phase steps, with steps of 1 + m and 1 - m."""
+    events = ring_events(t, nodes, threshold, t_start, t_stop, glitch)
+    periods = (len(events) - 1) // (2 * RING_STAGES)
+    if periods < 1:
+        raise ValueError("less than one ring period in the window")
+    events = events[:2 * RING_STAGES * periods + 1]
+
+    # steps grouped by the sense of the crossing that starts them
+    after_rise = sum(b[0] - a[0] for a, b in zip(events, events[1:]) if a[2])
+    after_fall = sum(b[0] - a[0] for a, b in zip(events, events[1:]) if not a[2])
+    return abs(after_rise - after_fall) / (after_rise + after_fall)
+
+
+# ----------------------------------------------------------------------------
 # Whole-circuit run
 # ----------------------------------------------------------------------------
 

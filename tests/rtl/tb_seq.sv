@@ -23,6 +23,8 @@ module tb_seq;
   wire                 run;
   wire  signed [15:0]  count;
   wire                 sample;
+  wire                 straight;
+  wire                 crossed;
 
   noriq_seq dut (.*);
 
@@ -76,6 +78,11 @@ module tb_seq;
   int  expected   = 0;
   bit  bubbled    = 1'b0;
   int  ring_index = 0;
+
+  // the arrays feed their own rings, and only while a pair is selected
+  always @(negedge clk)
+    if (crossed !== 1'b0 || straight !== (sel != '0))
+      fail($sformatf("straight %b crossed %b with sel %0s", straight, crossed, sel == '0 ? "off" : "on"));
 
   always @(posedge run) begin
     run_start  = $realtime;

@@ -4,41 +4,42 @@ Noriq is a weak PUF and a raw random bit source for a SKY130 microcontroller, in
 
 ## 1 Block diagram
 
-The analog blocks left of the sequencer are transistor level (SKY130, ngspice). The sequencer is RTL, run inside ngspice through d_cosim and Icarus in the whole-circuit bench.
+The analog blocks left of the sequencer are transistor level (SKY130, ngspice). The sequencer is RTL, run inside ngspice through d_cosim and Icarus in the whole-circuit bench. Four crossing switches between the arrays and the rings let each array feed either ring, so that the VCO pair's own offset can be cancelled; the present sequencer holds them straight.
 
 ```
- IREF                             RUN
-  |                                |
-+------+ VBN, VBNC +---------+ IA +----------+ PA[4:0] +----------+ QA[4:0] +-----------+
-| bias |---------->| array A |--->| VCO pair |-------->| sampler  |-------->| sequencer |-> count
-| and  |           | 128     |    | 2 rings  |         | 10 SAFF  | MA, MB  | (SV)      |
-| start|---------->| array B |--->| 5 stages |-------->| monitors |-------->|           |<- EN
-+------+ VMID      +---------+ IB +----------+ PB[4:0] +----------+ QB[4:0] +-----------+<- CLK
-                      ^ SEL[127:0]                         ^ CLK                 |
-                      +----------------------------------------------------------+ SEL, RUN
+ IREF                                      RUN
+  |                                         |
++------+ VBN, VBNC +---------+ OA +-------+ IA +----------+ PA[4:0] +----------+ QA[4:0] +-----------+
+| bias |---------->| array A |--->| cross |--->| VCO pair |-------->| sampler  |-------->| sequencer |-> count
+| and  |           | 128     |    | 4 NMOS|    | 2 rings  |         | 10 SAFF  | MA, MB  | (SV)      |
+| start|---------->| array B |--->|       |--->| 5 stages |-------->| monitors |-------->|           |<- EN
++------+ VMID      +---------+ OB +-------+ IB +----------+ PB[4:0] +----------+ QB[4:0] +-----------+<- CLK
+                      ^ SEL[127:0]   ^ STR, CRS                         ^ CLK                 |
+                      +-------------------------------------------------------------------------+ SEL, STR, CRS, RUN
 ```
 
 ## 2 Results
 
-The table below lists the figures of the CI run of 2026-12-22. Every figure comes from the schematic (transistor netlists with junction areas and estimated wire loads, nothing extracted), and the model rows are not built yet. Mismatch rows use fixed seeds.
+The table below lists the figures of the sign-off benches run one corner at a time with `signoff sim` on 2026-12-23, on the netlists of this release. Every figure comes from the schematic (transistor netlists with junction areas and estimated wire loads, nothing extracted), and the model rows are not built yet. Mismatch rows use the fixed seeds of 40 dies.
 
 | Row | Figure | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| function_tt | top.count_error_lsb, seeds 1 and 2 | at most 2 LSB | 0, 1 | | | met |
-| function_corners | top.count_error_lsb, seeds 1 and 2 | at most 2 LSB | 0, 1 | 1, 1 | 0, 1 | met |
-| (count on the same dies) | top.count | | 0, 90 | -49, 36 | -5, 73 | |
-| function_samples | top.samples | at least 100 | 103 | 103 | 103 | met |
-| zero_count | top.count_abs, no mismatch | at most 1 LSB | 0 | 0 | 0 | met |
-| analog_power | top.analog_power_uw | at most 400 uW | 307.8 | | | met |
-| unit_pair_sigma | pair.freq_diff_pct, sigma of 40 dies | at least 1% | 3.16 | 2.83 | 2.91 | met |
-| unit_pair_sigma_max (project) | pair.freq_diff_pct, sigma of 40 dies | at most 2.4% | 3.16 | 2.83 | 2.91 | missed, pending |
-| systematic_offset | pair.offset_pct, no mismatch | at most 0.05% | 0.0096 | 0.0123 | 0.0244 | met on the schematic, core not drawn |
-| headroom | headroom.margin_mv | at least 50 mV | | 139.2 | | met |
-| stability | loop.phase_margin_deg | at least 60 deg | 68.2 | 71.2 | 67.1 | met |
-| startup | startup.settle_us | at most 10 us | 1.16 | 1.33 | 1.01 | met |
+| function_samples | top.samples, no mismatch | at least 100 | 103 | | | met at tt |
+| zero_count | top.count_abs, no mismatch | at most 1 LSB | 0 | | | met at tt |
+| analog_power | top.analog_power_uw | at most 400 uW | 337.4 | | | met |
+| unit_pair_sigma | pair.freq_diff_pct, sigma of 40 dies | at least 1% | 1.81 | 1.62 | 1.73 | met |
+| unit_pair_sigma_max (project) | pair.freq_diff_pct, sigma of 40 dies | at most 2.4% | 1.81 | 1.62 | 1.73 | met |
+| vco_offset_sigma_max (project) | pair.ring_offset_pct, sigma of 40 dies | at most 1.2% | 1.15 | 1.21 | 1.23 | missed at ss and ff, pending |
+| step_asymmetry (project) | pair.step_asymmetry, no mismatch | at most 0.1 | 0.025 | 0.005 | 0.053 | met |
+| ring_frequency_min, _max (project) | pair.ring_mhz_min, _max | 80 to 125 MHz | 120.1 to 120.3 | 81.4 to 81.5 | 102.0 | met |
+| systematic_offset | pair.offset_pct, no mismatch | at most 0.05% | 0.096 | 0.042 | 0.057 | missed on the schematic, core not drawn, pending |
+| headroom | headroom.margin_mv | at least 50 mV | | 135.2 | | met |
+| stability | loop.phase_margin_deg | at least 60 deg | 65.3 | 68.4 | 68.6 | met |
+| startup | startup.settle_us | at most 10 us | 1.17 | 1.34 | 1.01 | met |
+| function_tt, function_corners | top.count_error_lsb, seeds 1 and 2 | at most 2 LSB | | | | run by CI only |
 | model, logic and flow rows, power goal | | | | | | not built, pending |
 
-The pair sigma still holds the VCO pair's own mismatch, because the crossing switches that cancel it are not built yet. On the seed 1 die at tt the rings ran at one frequency and the count stayed at zero; whether that die's difference is below the resolution of 100 samples or the rings locked is open until the lock bench exists.
+The whole-circuit runs with mismatch and at ss and ff are made by CI alone, because each takes about 20 CPU minutes. The pair bench's figures without mismatch carry about 0.1% of numerical noise, which sets the systematic offset on the schematic. The corner-crossing record and the pair bench equivalence record in doc/ list further runs outside CI.
 
 ## 3 Commands
 
@@ -53,15 +54,17 @@ make test
 
 ## 4 Tools
 
-The project needs ngspice 45 (with KLU and XSPICE d_cosim), Icarus Verilog 13, Yosys with read_slang, Python 3 with numpy and pytest, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, the list of rows, cells and faults not yet met or not yet built, which CI prints.
+The project needs ngspice 45 (with KLU and XSPICE d_cosim), xschem 3.4 for the leaf-cell netlists, Icarus Verilog 13, Yosys with read_slang, Python 3 with numpy and pytest, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, the list of rows, cells and faults not yet met or not yet built, which CI prints.
 
 ## 5 Repository
 
 | Path | Contents |
 |---|---|
-| spice/ | leaf cells and hand-written parents; the array and the analog top are generated by tools/ |
+| xschem/ | leaf cells as schematics and symbols |
+| spice/ | leaf-cell netlists written by xschem, the sampler, and the array and analog top generated by tools/ |
 | rtl/ | sequencer and its co-simulation wrapper |
-| benches/ | ngspice decks and the whole-circuit command bench |
+| benches/ | ngspice decks and the pair and whole-circuit command benches |
+| crossings/ | once-only corner-crossing runs (make corner-crossings) |
 | python/ | waveform measurement used by the benches |
 | tests/ | tests of the measurement code and the sequencer, test cases and planted faults |
 | signoff/ | sign-off configuration, the copied limits, the pending list |
