@@ -10,11 +10,12 @@ GENERATED := spice/noriq_array.spice spice/noriq_analog.spice benches/select.inc
 
 .PHONY: all generated check-generated test pytest top signoff pair-equivalence clean
 
-all: generated netlists cosim
+all: generated netlists layout cosim
 
 include rtl/Makefile.inc
 include xschem/Makefile.inc
 include crossings/Makefile.inc
+include layout/Makefile.inc
 
 # -----------------------------------------------------------------------------
 # Generated netlists

@@ -23,7 +23,15 @@ The whole-circuit run simulates 177 samples (two for the EN synchroniser, the
 At about 21 CPU minutes at tt it is still above the 12 minutes that the plan
 allowed, because the running rings with the sampler, the monitors and the
 co-simulated sequencer cost about 180 CPU seconds per simulated microsecond
-against 65 measured without them. The whole-circuit runs at ss and ff are
+against 65 measured without them. The run at tt took 86198 time points, of
+which 19845 (23%) were rejected, and 331921 Newton iterations, 3.9 a point,
+with 63% of the time in device evaluation (rusage of that run). The pair
+bench, with the same rings and sampler but no co-simulation and only the
+selected units, rejects under 1% of its points (135 of 19500), so the
+rejections come with the full arrays or the sequencer's bridges and are the
+first place to look for a shorter run. Gear integration instead of the
+trapezoidal rule rejected more points in the pair bench (1627) and saved
+nothing. The whole-circuit runs at ss and ff are
 timed by CI, and their figures (cpu_s) stand in the CI log.
 
 The pair bench simulates 3.66 us: the rings run straight, crossed and then one

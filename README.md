@@ -35,11 +35,16 @@ The table below lists the figures of the sign-off benches run one corner at a ti
 | systematic_offset | pair.offset_pct, no mismatch | at most 0.05% | 0.096 | 0.042 | 0.057 | missed on the schematic, core not drawn, pending |
 | headroom | headroom.margin_mv | at least 50 mV | | 135.2 | | met |
 | stability | loop.phase_margin_deg | at least 60 deg | 65.3 | 68.4 | 68.6 | met |
+| core_stability (drawn core, own configuration) | loop.phase_margin_deg, core fed by two unit-sized sources | at least 60 deg | 65.1 (extracted) | 65.1 to 68.6 over the three corners (extracted) | | met, DRC clean, LVS matched |
 | startup | startup.settle_us | at most 10 us | 1.17 | 1.34 | 1.01 | met |
 | function_tt, function_corners | top.count_error_lsb, seeds 1 and 2 | at most 2 LSB | | | | run by CI only |
 | model, logic and flow rows, power goal | | | | | | not built, pending |
 
 The whole-circuit runs with mismatch and at ss and ff are made by CI alone, because each takes about 20 CPU minutes. The pair bench's figures without mismatch carry about 0.1% of numerical noise, which sets the systematic offset on the schematic. The corner-crossing record and the pair bench equivalence record in doc/ list further runs outside CI.
+
+The VCO pair core is drawn in Magic and signed off on its own (DRC, LVS, and the load-loop margin on the extracted core), but the main configuration still simulates its schematic: extracted, the rings run at 109.5, 61.0 and 284 MHz at tt, ss and ff (pair bench, extracted, 2026-12-23), outside the 80 to 125 MHz window, as the VCO pair core layout record explains.
+
+![VCO pair core layout](doc/vcopair_layout.png)
 
 ## 3 Commands
 
@@ -54,7 +59,7 @@ make test
 
 ## 4 Tools
 
-The project needs ngspice 45 (with KLU and XSPICE d_cosim), xschem 3.4 for the leaf-cell netlists, Icarus Verilog 13, Yosys with read_slang, Python 3 with numpy and pytest, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, the list of rows, cells and faults not yet met or not yet built, which CI prints.
+The project needs ngspice 45 (with KLU and XSPICE d_cosim), xschem 3.4 for the leaf-cell netlists, Magic and netgen for the drawn core, Icarus Verilog 13, Yosys with read_slang, Python 3 with numpy and pytest, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, the list of rows, cells and faults not yet met or not yet built, which CI prints.
 
 ## 5 Repository
 
@@ -65,6 +70,7 @@ The project needs ngspice 45 (with KLU and XSPICE d_cosim), xschem 3.4 for the l
 | rtl/ | sequencer and its co-simulation wrapper |
 | benches/ | ngspice decks and the pair and whole-circuit command benches |
 | crossings/ | once-only corner-crossing runs (make corner-crossings) |
+| layout/ | Magic script of the VCO pair core (make layout) |
 | python/ | waveform measurement used by the benches |
 | tests/ | tests of the measurement code and the sequencer, test cases and planted faults |
 | signoff/ | sign-off configuration, the copied limits, the pending list |
