@@ -239,7 +239,7 @@ pooled response figures, comes with the model.
      - pair bench, 40 dies, tt, schematic, 2026-12-23
    * - VCO pair offset against the budget
      - Crossing switches and the straight and crossed halves in the pair
-       bench. The pair's own offset is 1.15% (one sigma) at tt against the
+       bench. The pair's own offset is 1.16% (one sigma) at tt against the
        1.2% row.
      - pair bench, 40 dies, schematic, 2026-12-23
    * - Unequal phase steps

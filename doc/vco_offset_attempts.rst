@@ -25,7 +25,7 @@ Attempt  Load and copy, NMOS diode, loop              Offset sigma (tt, ss, ff) 
 =======  ==========================================  ======================================  =====================================
 0        W 16 L 2 each, diode W 4 L 2, 6 uA tail     3.4% (24 dies, tt, both rings on        rings at 69 MHz at tt
                                                      equal ideal currents, first cut)
-1        W 48 L 6 in four fingers, diode W 12 L 6,   1.15, 1.21, 1.23%                       all other pair and loop rows met
+1        W 48 L 6 in four fingers, diode W 12 L 6,   1.16, 1.21, 1.23%                       all other pair and loop rows met
          12 uA tail, 5.8 pF from IA to VDD
 2        W 64 L 8, diode W 16 L 8, 18 uA tail,       not run on 40 dies                      rings 116, 78, 111 MHz with node
          7.7 pF from IA to VDD                                                               capacitors of 1.75 um and 125, 83,

@@ -332,3 +332,21 @@ def test_kickback_glitch_is_dropped():
     assert waves.step_asymmetry(t, nodes, VDD / 2, 0, t[-1]) == pytest.approx(clean, abs=1e-9)
     with pytest.raises(ValueError, match="out of order"):
         waves.step_asymmetry(t, nodes, VDD / 2, 0, t[-1], glitch=10e-12)
+
+
+def test_ring_steps_drop_a_kickback_glitch():
+    t = np.arange(0, 200e-9, 5e-12)
+    release = 20e-9
+    position = ring_position(t, SLOW, release)
+    nodes = [trapezoid(np.pi * position / 5 - 2 * np.pi * k / 5) for k in range(5)]
+    times = np.array([120.3e-9, 190e-9])
+    clean = waves.ring_steps(t, nodes, VDD / 2, release, times)
+
+    # a 50 ps excursion of one node across the level, away from its edges
+    level = nodes[2] > VDD / 2
+    steady = np.flatnonzero((t > 100e-9) & (level == level[np.searchsorted(t, 100e-9)]))
+    pulse = steady[:10]
+    nodes[2] = nodes[2].copy()
+    nodes[2][pulse] = VDD - nodes[2][pulse]
+    assert list(waves.ring_steps(t, nodes, VDD / 2, release, times)) == list(clean)
+    assert list(waves.ring_steps(t, nodes, VDD / 2, release, times, glitch=1e-12)) == list(clean + 2)

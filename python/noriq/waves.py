@@ -84,11 +84,28 @@ def crossings(t, v, level, edge="both"):
     return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
 
 
-def ring_steps(t, nodes, level, t_start, times):
+def node_crossings(t, v, level, glitch=0.5e-9):
+    """Crossings of one node as (time, rising), kickback glitches dropped.
+
+    Kickback can take a node back across the level for a moment. Such a pair
+    of crossings, closer than glitch, is dropped whole.
+    """
+    both = sorted([(time, True) for time in crossings(t, v, level, "rise")]
+                  + [(time, False) for time in crossings(t, v, level, "fall")])
+    kept = []
+    for time, rising in both:
+        if kept and time - kept[-1][0] < glitch:
+            kept.pop()
+        else:
+            kept.append((time, rising))
+    return kept
+
+
+def ring_steps(t, nodes, level, t_start, times, glitch=0.5e-9):
     """Phase steps of a ring after t_start, up to each of times."""
     if len(nodes) != RING_STAGES:
         raise ValueError(f"a ring has {RING_STAGES} nodes, not {len(nodes)}")
-    steps = np.sort(np.concatenate([crossings(t, node, level) for node in nodes]))
+    steps = np.sort([time for node in nodes for time, _ in node_crossings(t, node, level, glitch)])
     steps = steps[steps > t_start]
     return np.searchsorted(steps, np.atleast_1d(times), side="right").astype(int)
 
@@ -131,18 +148,8 @@ def ring_events(t, nodes, threshold, t_start, t_stop, glitch=0.5e-9):
     events = []
     for index, node in enumerate(nodes):
         difference = np.asarray(node, dtype=float) - threshold
-        mine = sorted([(time, True) for time in crossings(t, difference, 0.0, "rise")]
-                      + [(time, False) for time in crossings(t, difference, 0.0, "fall")])
-
-        # Kickback can take a node back across the threshold for a moment.
-        # Such a pair of crossings, closer than glitch, is dropped whole.
-        kept = []
-        for time, rising in mine:
-            if kept and time - kept[-1][0] < glitch:
-                kept.pop()
-            else:
-                kept.append((time, rising))
-        events += [(time, index, rising) for time, rising in kept if t_start <= time <= t_stop]
+        events += [(time, index, rising) for time, rising in node_crossings(t, difference, 0.0, glitch)
+                   if t_start <= time <= t_stop]
     events.sort()
 
     # In a ring with one edge travelling, each crossing is on the next node and

@@ -20,27 +20,29 @@ The analog blocks left of the sequencer are transistor level (SKY130, ngspice). 
 
 ## 2 Results
 
-The table below lists the figures of the sign-off benches run one corner at a time with `signoff sim` on 2026-12-23, on the netlists of this release. Every figure comes from the schematic (transistor netlists with junction areas and estimated wire loads, nothing extracted), and the model rows are not built yet. Mismatch rows use the fixed seeds of 40 dies.
+The table below lists the figures of the sign-off benches on the netlists of this release (2026-12-23). The whole-circuit figures come from the runs of the CI run of that day on the first commit of the release, whose beat was recounted with the present measurement code, which drops kickback glitches (failure note on the rings' own beat), and the others from the same CI run or from `signoff sim` runs of the same netlists. Every figure comes from the schematic (transistor netlists with junction areas and estimated wire loads, nothing extracted) unless it says extracted, and the model rows are not built yet. Mismatch rows use the fixed seeds of 40 dies.
 
 | Row | Figure | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| function_samples | top.samples, no mismatch | at least 100 | 103 | | | met at tt |
-| zero_count | top.count_abs, no mismatch | at most 1 LSB | 0 | | | met at tt |
+| function_tt | top.count_error_lsb, seeds 1 and 2 | at most 2 LSB | 0, 0 | | | met |
+| function_corners | top.count_error_lsb, seeds 1 and 2 | at most 2 LSB | 0, 0 | 0, 1 | 0, 1 | met |
+| (count on the same dies) | top.count | | -162, -63 | -27, -23 | -158, -30 | |
+| function_samples | top.samples | at least 100 | 103 | 103 | 103 | met |
+| zero_count | top.count_abs, no mismatch | at most 1 LSB | 0 | 3 | | missed at ss, pending |
 | analog_power | top.analog_power_uw | at most 400 uW | 337.4 | | | met |
-| unit_pair_sigma | pair.freq_diff_pct, sigma of 40 dies | at least 1% | 1.81 | 1.62 | 1.73 | met |
-| unit_pair_sigma_max (project) | pair.freq_diff_pct, sigma of 40 dies | at most 2.4% | 1.81 | 1.62 | 1.73 | met |
-| vco_offset_sigma_max (project) | pair.ring_offset_pct, sigma of 40 dies | at most 1.2% | 1.15 | 1.21 | 1.23 | missed at ss and ff, pending |
+| unit_pair_sigma | pair.freq_diff_pct, sigma of 40 dies | at least 1% | 1.80 | 1.62 | 1.73 | met |
+| unit_pair_sigma_max (project) | pair.freq_diff_pct, sigma of 40 dies | at most 2.4% | 1.80 | 1.62 | 1.73 | met |
+| vco_offset_sigma_max (project) | pair.ring_offset_pct, sigma of 40 dies | at most 1.2% | 1.16 | 1.21 | 1.23 | missed at ss and ff, pending |
 | step_asymmetry (project) | pair.step_asymmetry, no mismatch | at most 0.1 | 0.025 | 0.005 | 0.053 | met |
 | ring_frequency_min, _max (project) | pair.ring_mhz_min, _max | 80 to 125 MHz | 120.1 to 120.3 | 81.4 to 81.5 | 102.0 | met |
-| systematic_offset | pair.offset_pct, no mismatch | at most 0.05% | 0.096 | 0.042 | 0.057 | missed on the schematic, core not drawn, pending |
+| systematic_offset | pair.offset_pct, no mismatch | at most 0.05% | 0.096 | 0.042 | 0.057 | missed on the schematic; the extracted core is not yet in the pair bench, pending |
 | headroom | headroom.margin_mv | at least 50 mV | | 135.2 | | met |
 | stability | loop.phase_margin_deg | at least 60 deg | 65.3 | 68.4 | 68.6 | met |
 | core_stability (drawn core, own configuration) | loop.phase_margin_deg, core fed by two unit-sized sources | at least 60 deg | 65.1 (extracted) | 65.1 to 68.6 over the three corners (extracted) | | met, DRC clean, LVS matched |
 | startup | startup.settle_us | at most 10 us | 1.17 | 1.34 | 1.01 | met |
-| function_tt, function_corners | top.count_error_lsb, seeds 1 and 2 | at most 2 LSB | | | | run by CI only |
 | model, logic and flow rows, power goal | | | | | | not built, pending |
 
-The whole-circuit runs with mismatch and at ss and ff are made by CI alone, because each takes about 20 CPU minutes. The pair bench's figures without mismatch carry about 0.1% of numerical noise, which sets the systematic offset on the schematic. The corner-crossing record and the pair bench equivalence record in doc/ list further runs outside CI.
+The whole-circuit run without mismatch at ff had not finished when this table was written. The pair bench's figures without mismatch carry about 0.1% of numerical noise, which sets the systematic offset on the schematic. The corner-crossing record and the pair bench equivalence record in doc/ list further runs outside CI.
 
 The VCO pair core is drawn in Magic and signed off on its own (DRC, LVS, and the load-loop margin on the extracted core), but the main configuration still simulates its schematic: extracted, the rings run at 109.5, 61.0 and 284 MHz at tt, ss and ff (pair bench, extracted, 2026-12-23), outside the 80 to 125 MHz window, as the VCO pair core layout record explains.
 
