@@ -28,7 +28,7 @@ The table below lists the figures of the sign-off benches on the netlists of thi
 | function_corners | top.count_error_lsb, seeds 1 and 2 | at most 2 LSB | 0, 0 | 0, 1 | 0, 1 | met |
 | (count on the same dies) | top.count | | -162, -63 | -27, -23 | -158, -30 | |
 | function_samples | top.samples | at least 100 | 103 | 103 | 103 | met |
-| zero_count | top.count_abs, no mismatch | at most 1 LSB | 0 | 3 | | missed at ss, pending |
+| zero_count | top.count_abs, no mismatch | at most 1 LSB | 0 | 3 | 4 | missed at ss and ff, pending |
 | analog_power | top.analog_power_uw | at most 400 uW | 337.4 | | | met |
 | unit_pair_sigma | pair.freq_diff_pct, sigma of 40 dies | at least 1% | 1.80 | 1.62 | 1.73 | met |
 | unit_pair_sigma_max (project) | pair.freq_diff_pct, sigma of 40 dies | at most 2.4% | 1.80 | 1.62 | 1.73 | met |
@@ -42,7 +42,7 @@ The table below lists the figures of the sign-off benches on the netlists of thi
 | startup | startup.settle_us | at most 10 us | 1.17 | 1.34 | 1.01 | met |
 | model, logic and flow rows, power goal | | | | | | not built, pending |
 
-The whole-circuit run without mismatch at ff had not finished when this table was written. The pair bench's figures without mismatch carry about 0.1% of numerical noise, which sets the systematic offset on the schematic. The corner-crossing record and the pair bench equivalence record in doc/ list further runs outside CI.
+The pair bench's figures without mismatch carry about 0.1% of numerical noise, which sets the systematic offset on the schematic. The corner-crossing record and the pair bench equivalence record in doc/ list further runs outside CI.
 
 The VCO pair core is drawn in Magic and signed off on its own (DRC, LVS, and the load-loop margin on the extracted core), but the main configuration still simulates its schematic: extracted, the rings run at 109.5, 61.0 and 284 MHz at tt, ss and ff (pair bench, extracted, 2026-12-23), outside the 80 to 125 MHz window, as the VCO pair core layout record explains.
 
