@@ -13,7 +13,7 @@ run of each long bench at each corner without mismatch (signoff sim,
 ==========================  =========  =========  =========
 Bench                       tt         ss         ff
 ==========================  =========  =========  =========
-top (whole circuit)         1282 s     (CI)       (CI)
+top (whole circuit)         1282 s     1510 s     1718 s
 pair (reduced arrays)       52 s       53 s       54 s
 pair, full arrays           184 s      201 s      192 s
 ==========================  =========  =========  =========
@@ -31,8 +31,9 @@ selected units, rejects under 1% of its points (135 of 19500), so the
 rejections come with the full arrays or the sequencer's bridges and are the
 first place to look for a shorter run. Gear integration instead of the
 trapezoidal rule rejected more points in the pair bench (1627) and saved
-nothing. The whole-circuit runs at ss and ff are
-timed by CI, and their figures (cpu_s) stand in the CI log.
+nothing. The ss and ff figures of that row come from
+the CI run of 2026-12-23, with eight whole-circuit runs side by side, where the
+tt run took 1714 s and the runs with mismatch 1584 to 2110 s.
 
 The pair bench simulates 3.66 us: the rings run straight, crossed and then one
 at a time, each for six clock periods after a settle of the load loops. The 40
@@ -42,10 +43,12 @@ so the pair bench costs about as much as the nine whole-circuit runs.
 2 CI duration
 =============
 
-The last whole CI run took about 53 minutes of wall time (2026-12-22), above
-the 30 minutes that CI aims at and the 40 minutes asked for this release. The
-nine whole-circuit runs set it, since eight run in the first round and the
-ninth alone in a second round.
+The whole CI run of 2026-12-23 in a fresh clone took about 80 minutes of wall
+time, of which sign-off took 4683 s, above the 30 minutes that CI aims at and
+the 40 minutes asked for this release. The 123 pair runs came first (about 20
+minutes), then eight whole-circuit runs side by side (about 27 minutes), then
+the ninth alone (about 28 minutes). Listing the whole-circuit bench first in
+the configuration did not change that order.
 
 3 Power
 =======
