@@ -47,7 +47,7 @@ The whole CI run of 2026-12-23 in a fresh clone took about 80 minutes of wall
 time, of which sign-off took 4683 s, above the 30 minutes that CI aims at and
 the 40 minutes asked for this release. The 123 pair runs came first (about 20
 minutes), then eight whole-circuit runs side by side (about 27 minutes), then
-the ninth alone (about 28 minutes). Listing the whole-circuit bench first in
+the ninth alone (about 32 minutes). Listing the whole-circuit bench first in
 the configuration did not change that order.
 
 3 Power
