@@ -16,6 +16,7 @@ include rtl/Makefile.inc
 include xschem/Makefile.inc
 include crossings/Makefile.inc
 include layout/Makefile.inc
+include benches/lock.mk
 
 # -----------------------------------------------------------------------------
 # Generated netlists

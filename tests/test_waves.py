@@ -334,6 +334,80 @@ def test_kickback_glitch_is_dropped():
         waves.step_asymmetry(t, nodes, VDD / 2, 0, t[-1], glitch=10e-12)
 
 
+# ----------------------------------------------------------------------------
+# Two rings on one supply
+# ----------------------------------------------------------------------------
+
+BEAT_GRID = 20e-12
+BEAT_STOP = 1.2e-6
+RING_B_HZ = 100e6
+FREE_BEAT = 5e6
+
+
+def ring_pair(beat_phase):
+    """Rings A and B, with A ahead of B by beat_phase(t) cycles of the beat."""
+    t = np.arange(0, BEAT_STOP, BEAT_GRID)
+    base = 10 * RING_B_HZ * t + PHASE
+    pair = []
+    # node k crosses at positions k + 5m, each crossing of the other sense
+    for position in (base + 10 * beat_phase(t), base):
+        pair.append([trapezoid(np.pi * (position - k) / 5 + np.pi * k) for k in range(5)])
+    return t, pair[0], pair[1]
+
+
+def adler(pull):
+    """Beat phase under pulling, d(psi)/dt = a - pull a sin(psi), closed form."""
+    a = 2 * np.pi * FREE_BEAT
+    slow = a * np.sqrt(1 - pull**2)
+
+    def cycles(t):
+        psi = 2 * np.arctan(pull + np.sqrt(1 - pull**2) * np.tan(slow * t / 2))
+        return np.unwrap(psi) / (2 * np.pi)
+    return cycles, slow / (2 * np.pi)
+
+
+@pytest.mark.parametrize("sense", [1, -1])
+def test_beat_frequency_of_a_steady_beat(sense):
+    t, ring_a, ring_b = ring_pair(lambda t: sense * FREE_BEAT * t)
+    beat = waves.beat_frequency(t, ring_a, ring_b, VDD / 2, 10e-9, 1.1e-6)
+    assert beat == pytest.approx(sense * FREE_BEAT, rel=1e-3)
+    swapped = waves.beat_frequency(t, ring_b, ring_a, VDD / 2, 10e-9, 1.1e-6)
+    assert swapped == pytest.approx(-beat, rel=1e-3)
+
+
+def test_beat_frequency_counts_whole_cycles_of_a_pulled_beat():
+    # Pulled to 1.56 MHz, the beat has 1.4 cycles in the window and ends in
+    # its slow part, so a mean from end to end reads about 20% low.
+    cycles, slow = adler(0.95)
+    t, ring_a, ring_b = ring_pair(cycles)
+    start, stop = 10e-9, 0.9e-6
+    assert slow == pytest.approx(1.5612e6, rel=1e-4)
+    assert waves.beat_frequency(t, ring_a, ring_b, VDD / 2, start, stop) == pytest.approx(slow, rel=2e-3)
+    moved = np.interp([start, stop], t, cycles(t))
+    assert (moved[1] - moved[0]) / (stop - start) < 0.85 * slow
+
+
+def test_beat_frequency_of_locked_rings_is_near_zero():
+    t, ring_a, ring_b = ring_pair(lambda t: 0.3 + 0.02 * np.sin(2 * np.pi * 20e6 * t))
+    beat = waves.beat_frequency(t, ring_a, ring_b, VDD / 2, 10e-9, 1.1e-6)
+    assert abs(beat) < 0.01 * FREE_BEAT
+
+
+def test_beat_frequency_rejects_bad_rings():
+    t, ring_a, ring_b = ring_pair(lambda t: FREE_BEAT * t)
+    with pytest.raises(ValueError, match="a ring has 5 nodes"):
+        waves.beat_frequency(t, ring_a[:4], ring_b, VDD / 2, 10e-9, 1.1e-6)
+    with pytest.raises(ValueError, match="out of order"):
+        waves.beat_frequency(t, [ring_a[k] for k in (0, 2, 1, 3, 4)], ring_b, VDD / 2, 10e-9, 1.1e-6)
+    with pytest.raises(ValueError):
+        waves.beat_frequency(t[:-1], ring_a, ring_b, VDD / 2, 10e-9, 1.1e-6)
+    with pytest.raises(ValueError):
+        waves.beat_frequency(t, ring_a, ring_b, VDD / 2, 1.1e-6, 10e-9)
+    stopped = [np.full_like(t, VDD * (k % 2)) for k in range(5)]
+    with pytest.raises(ValueError):
+        waves.beat_frequency(t, ring_a, stopped, VDD / 2, 10e-9, 1.1e-6)
+
+
 def test_ring_steps_drop_a_kickback_glitch():
     t = np.arange(0, 200e-9, 5e-12)
     release = 20e-9

@@ -252,3 +252,55 @@ def top_figures(table, vdd, supply, clock, run, ring_a, ring_b,
         "count_abs":       abs(count),
         "analog_power_uw": vdd * mean_current * 1e6,
     }
+
+
+# ----------------------------------------------------------------------------
+# Two rings on one supply
+# ----------------------------------------------------------------------------
+
+def ring_phase(t, nodes, threshold, times, glitch=0.5e-9, margin=5e-9):
+    """Phase of a ring in steps at each of times, interpolated between crossings.
+
+    The phase counts from the ring's first crossing after min(times) - margin,
+    so only differences of phase carry meaning.
+    """
+    times = np.atleast_1d(np.asarray(times, dtype=float))
+    events = ring_events(t, nodes, threshold, times.min() - margin, times.max() + margin, glitch)
+    crossed = np.array([event[0] for event in events])
+    if len(crossed) < 2 or crossed[0] > times.min() or crossed[-1] < times.max():
+        raise ValueError("ring phase asked outside its crossings")
+    return np.interp(times, crossed, np.arange(len(crossed), dtype=float))
+
+
+def beat_frequency(t, ring_a, ring_b, threshold, t_start, t_stop, glitch=0.5e-9):
+    """Mean beat of ring A against ring B in Hz, positive when A runs faster.
+
+    The phase difference is read at every crossing of either ring. The mean is
+    taken from t_start to the first time the difference has moved by the last
+    whole number of cycles that it reaches, since a beat that pulling slows
+    for part of each cycle reads wrong over part of a cycle. Without one whole
+    cycle in the window, the mean runs from end to end.
+    """
+    if not t_stop > t_start:
+        raise ValueError("the window ends before it starts")
+    grid = [t_start, t_stop]
+    for nodes in (ring_a, ring_b):
+        events = ring_events(t, nodes, threshold, t_start, t_stop, glitch)
+        grid += [event[0] for event in events]
+    grid = np.unique(grid)
+    difference = (ring_phase(t, ring_a, threshold, grid, glitch)
+                  - ring_phase(t, ring_b, threshold, grid, glitch))
+    if len(grid) < 4 * RING_STAGES:
+        raise ValueError("less than one ring period in the window")
+    moved = (difference - difference[0]) / (2 * RING_STAGES)
+
+    # the dominant sense of the beat, then its last whole cycle
+    sense = 1.0 if moved[-1] >= 0 else -1.0
+    cycles = int(np.floor(np.max(sense * moved)))
+    if cycles < 1:
+        return moved[-1] / (t_stop - t_start)
+    reached = np.flatnonzero(sense * moved >= cycles)[0]
+    before = reached - 1
+    fraction = (cycles - sense * moved[before]) / (sense * (moved[reached] - moved[before]))
+    at = grid[before] + fraction * (grid[reached] - grid[before])
+    return sense * cycles / (at - t_start)

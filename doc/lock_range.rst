@@ -1,0 +1,112 @@
+VCO pair lock range
+===================
+
+1 Design
+--------
+
+The two rings share the supply and are interdigitated in the drawn core, so
+they can injection-lock when their frequencies are close. Locked rings hold
+their phase difference, the count stops moving and the random bit loses its
+entropy. The lock bench measures the largest difference at which this
+happens.
+
+The bench holds the VCO pair core with its bias and one selected unit for each
+ring, fed through the crossing held straight, and the sampler as load with its
+clock running at 20 MS/s. The supply and its return each pass through 5 ohm,
+the resistance of a 1 mm met4 rail 10 um wide, and one MIM capacitor of 30 um
+on a side (1.8 pF) decouples the IP side. Ring A's unit is the unit's own
+netlist with the W of its source device scaled by 1 + delta, so the two units
+differ in nothing else.
+
+Each point of a run consists of the three simulations listed below. Each starts
+from its operating point, releases RUN at 250 ns and reads the rings from
+300 ns. A short first simulation of ring A alone gives the ring frequency that
+sets the alone windows.
+
+============  ===================================  ====================================
+Simulation    Rings running                        Window
+============  ===================================  ====================================
+alone A       ring A, ring B's switch open         1.2 beats of delta
+alone B       ring B, ring A's switch open         1.2 beats of delta
+together      both rings, released together        two beats of the free difference
+============  ===================================  ====================================
+
+The free difference is that of the two alone simulations. The sample clock
+pulls each ring back and forth by a few phase steps over microseconds, so the
+alone windows must hold more than one beat for the free difference to be
+known to a tenth of itself. Together, the beat is counted in whole cycles of
+the phase difference from the start of the window, because a beat that
+pulling slows for part of each cycle reads wrong over part of a cycle. A
+point is locked when the beat together is below half the free difference.
+The window together holds two free beats, so a beat at exactly half the free
+one completes one cycle in it and the count of whole cycles decides.
+
+For each point the bench prints the frequencies of both rings alone and
+together, the free difference, the difference together, their ratio and
+whether the point locked. The figure lock_range_pct is the largest imposed
+delta that locked among the points of the run, or 0 when none did. Beside it,
+lock_range_free_pct gives the free difference of that point and
+smallest_delta_pct the smallest delta held, since a range below the smallest
+point cannot be seen. CI holds the point at 0.5%, whose beat lasts about
+1.7 us at 120 MHz. The make target lock-sweep runs 1, 0.5, 0.2, 0.1 and
+0.05% at tt. The project row holds lock_range_pct at 0.1% or less at tt on
+the extracted core.
+
+2 Results
+---------
+
+Both runs were made at tt without mismatch on 2026-12-23, with a 200 ps
+maximum step, KLU and bypass. The VCO pair core was simulated as its
+schematic, because its layout key was not set. CPU time is that of the
+ngspice simulations, which shared the machine with up to nine others. The
+table below lists the two runs.
+
+==============================  ======  =======  ==============  ===================
+Run                             Points  CPU (s)  lock_range_pct  lock_range_free_pct
+==============================  ======  =======  ==============  ===================
+lock bench, CI point            1       224.5    0               0
+make lock-sweep                 5       3318.1   0.05            0.095
+==============================  ======  =======  ==============  ===================
+
+The CI point gave the same figures as the 0.5% point of the sweep. The table
+below lists each point of the sweep with the alone frequencies, the free
+difference, the difference together, their ratio, the window together and
+the CPU time of the point.
+
+=========  ============  ============  ========  ========  =====  ======  ==========  =======
+Delta (%)  A alone       B alone       Free (%)  Together  Ratio  Locked  Window      CPU (s)
+           (MHz)         (MHz)                   (%)                      (us)
+=========  ============  ============  ========  ========  =====  ======  ==========  =======
+1          121.958       120.576       1.139     1.259     1.105  no      1.45        126.4
+0.5        121.388       120.631       0.626     0.673     1.076  no      2.65        226.2
+0.2        121.063       120.693       0.306     0.298     0.972  no      5.40        450.0
+0.1        120.916       120.711       0.170     0.137     0.804  no      9.75        947.8
+0.05       120.843       120.728       0.095     0.034     0.352  yes     17.40       1551.5
+=========  ============  ============  ========  ========  =====  ======  ==========  =======
+
+3 Assessment
+------------
+
+On the schematic the rings lock at 0.05% and not at 0.1%, so lock_range_pct
+is 0.05 and meets the row's 0.1%. The point at 0.1% is already pulled to 80%
+of its free beat. At 0.05% the phase difference wanders within about one step
+for 10 us and then drifts by six steps, a third of the free beat, so the lock
+is weak. A straight line through the free differences has a slope of 1.04 to
+1.09 and meets delta = 0 at 0.07 to 0.10%. This is the rings' own difference
+at equal units, of the size of the numerical residue of the pair bench, so
+the 0.05% point runs the rings 0.095% apart. Measured in free difference, the
+schematic's lock range lies between 0.095 and 0.17%.
+
+The CI point took 224.5 CPU seconds, over the 3 minutes that its budget
+allows. Its four simulations cover 8.2 us, because each alone window must
+hold more than one beat.
+
+The row is specified on the extracted core, so these runs do not judge it.
+A first extraction of the drawn core was run through the same bench at tt
+outside signoff on 2026-12-23. Its rings ran at 49.9 MHz, below the 80 MHz
+of the ring frequency row. At 0.5% the rings alone differed by 0.99% and
+together by 0.178%, a ratio of 0.18, so that core locked at 0.5%, five times
+the row's limit. A copy of the bench with the sample clock held low gave a
+ratio of 0.14, so the lock comes from the core's own coupling and not from
+the sample clock, although the rings ran at 2.5 times its frequency. The two
+runs took 420 and 514 CPU seconds.
