@@ -6,30 +6,31 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from noriq import waves  # noqa: E402
+from noriq import spice, waves  # noqa: E402
 
 MAX_STEP = "200p"
 UNITS    = 128
 
-# Each phase sets the switches with the rings stopped, waits for the load
-# loops, releases RUN on the same clock phase and measures six clock periods
-# of the rings, stopping them 10 ns after the window. The last phase starts ring B from no current, so it waits
-# longest.
+# Each phase opens the last phase's switches 10 ns after RUN has stopped the
+# rings and closes its own 10 ns later, so no two feeds are ever joined. It
+# then waits for the load loops, releases RUN on the same clock phase and
+# measures six clock periods. The last phase starts ring B from no current,
+# so it waits longest.
 #
 #   name       switches closed    switch   release  window
 PHASES = [
     ("straight", ("aa", "bb"),      0,      250,     (300, 600)),
-    ("crossed",  ("ab", "ba"),      600,    1150,    (1200, 1500)),
-    ("alone_a",  ("aa",),           1500,   1950,    (2000, 2300)),
-    ("alone_b",  ("ab",),           2300,   3300,    (3350, 3650)),
+    ("crossed",  ("ab", "ba"),      620,    1150,    (1200, 1500)),
+    ("alone_a",  ("aa",),           1520,   1950,    (2000, 2300)),
+    ("alone_b",  ("ab",),           2320,   3300,    (3350, 3650)),
 ]
+BREAK_NS = 10
 STOP_NS = 3662
 
 RING_A = [f"pa{i}" for i in range(5)]
@@ -126,7 +127,8 @@ def switch_sources():
             if at == 0:
                 points.append((0, new))
             elif new != level:
-                points += [(at, level), (at + 1, new)]
+                closing = at + BREAK_NS if new != "0" else at
+                points += [(closing, level), (closing + 1, new)]
             level = new
         name = switch.upper()
         lines.append(f"VS{name} DS{name} 0 pwl({pwl(points)})")
@@ -170,18 +172,11 @@ def main():
                        switches=switch_sources(), run=run_points(), flop_loads=flops,
                        leakage=LEAKAGE if full else "", saved=saved, step=MAX_STEP,
                        stop=STOP_NS)
-    (folder / "pair.sp").write_text(deck)
-
-    result = subprocess.run(["ngspice", "-b", "pair.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "pair.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE):
-        sys.exit("pair: ngspice failed, see pair.log")
-
-    table = waves.read_table(folder / "table.txt")
+    try:
+        table, log, cpu = spice.run(folder, "pair.sp", deck, STOP_NS)
+    except spice.RunError as error:
+        sys.exit(f"pair: {error}")
     t = waves.vector(table, "time")
-    if t[-1] < STOP_NS * 1e-9 * 0.999:
-        sys.exit(f"pair: the run stopped at {t[-1] * 1e9:.1f} ns of {STOP_NS} ns")
     vmid = waves.vector(table, "vmid")
     ring_a = [waves.vector(table, node) for node in RING_A]
     ring_b = [waves.vector(table, node) for node in RING_B]
@@ -232,10 +227,7 @@ def main():
             sys.exit("pair: the leakage figures are missing from pair.log")
         print(f"leakage_pct = {max(leaks):.5f}")
 
-    cpu = re.search(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", log)
-    if cpu:
-        print(f"cpu_s = {float(cpu.group(1)):.1f}")
-
+    print(f"cpu_s = {cpu:.1f}")
 
 if __name__ == "__main__":
     main()

@@ -5,14 +5,13 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from noriq import waves  # noqa: E402
+from noriq import spice, waves  # noqa: E402
 
 PERIOD_NS      = 50
 EN_RISE_NS     = 130
@@ -114,19 +113,11 @@ def main():
     deck = DECK.format(header=header, netlist=netlist, root=ROOT, en_rise=EN_RISE_NS,
                        en_edge=EN_RISE_NS + 1, select=select_lines(), monitor_loads=loads,
                        saved=saved, step=MAX_STEP, stop=stop_ns)
-    (folder / "top.sp").write_text(deck)
+    try:
+        table, _, cpu = spice.run(folder, "top.sp", deck, stop_ns)
+    except spice.RunError as error:
+        sys.exit(f"top: {error}")
 
-    # d_cosim prints an error and still exits 0 when it cannot load the design.
-    result = subprocess.run(["ngspice", "-b", "top.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "top.log").write_text(log)
-    if result.returncode != 0 or re.search(r"Unable to open|^\s*Error", log, re.MULTILINE):
-        sys.exit("top: ngspice failed, see top.log")
-
-    table = waves.read_table(folder / "table.txt")
-    end = waves.vector(table, "time")[-1]
-    if end < stop_ns * 1e-9 * 0.999:
-        sys.exit(f"top: the run stopped at {end * 1e9:.1f} ns of {stop_ns} ns")
     try:
         figures = waves.top_figures(table, vdd, supply="i(vsense)", clock=CLOCK, run="run",
                                     ring_a=RING_A, ring_b=RING_B, monitor_a=MONITOR_A,
@@ -134,9 +125,7 @@ def main():
     except waves.NoSamples as error:
         sys.exit(f"top: no counted samples ({error})")
 
-    cpu = re.search(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", log)
-    if cpu:
-        print(f"cpu_s = {float(cpu.group(1)):.1f}")
+    print(f"cpu_s = {cpu:.1f}")
     for name in ("count", "beat", "samples", "count_error_lsb", "count_abs", "analog_power_uw"):
         print(f"{name} = {figures[name]}")
 

@@ -36,7 +36,10 @@ the CI run of 2026-12-23, with eight whole-circuit runs side by side, where the
 tt run took 1714 s and the runs with mismatch 1584 to 2110 s.
 
 The pair bench simulates 3.66 us: the rings run straight, crossed and then one
-at a time, each for six clock periods after a settle of the load loops. The 40
+at a time, each for six clock periods after a settle of the load loops.
+Between phases RUN stops the rings first, the closed switches open 10 ns later
+and the next phase's switches close 10 ns after that, so two feeds are never
+joined and no switch moves while a ring runs. The 40
 dies of each corner and the nominal run make 123 runs, about 110 CPU minutes,
 so the pair bench costs about as much as the nine whole-circuit runs.
 
