@@ -81,18 +81,7 @@ XS   CLK VMID PA0 PA1 PA2 PA3 PA4 PB0 PB1 PB2 PB3 PB4
 * flip-flop inputs of the sequencer, about 2 fF each
 {flop_loads}
 
-.options klu bypass=1
-.control
-set num_threads=1
-save {saved}
-tran {step} {stop}n 0 {step}
-rusage all
-set wr_singlescale
-set wr_vecnames
-wrdata table.txt {saved}
-.endc
-.end
-"""
+{control}"""
 
 
 # ----------------------------------------------------------------------------
@@ -151,7 +140,7 @@ def simulate(name, folder, title, unit_a, running, window_ns, vdd, header, netli
     deck = DECK.format(title=title, header=header, netlist=netlist, root=ROOT, unit_a=unit_a,
                        vdd=vdd, switch_a=vdd if "a" in running else 0,
                        switch_b=vdd if "b" in running else 0, run=pwl(run), clock=CLOCK_NS,
-                       flop_loads=flops, saved=saved, step=MAX_STEP, stop=end + 10)
+                       flop_loads=flops, control=spice.control(saved, MAX_STEP, end + 10))
     run_folder = folder / name
     run_folder.mkdir(exist_ok=True)
     try:

@@ -75,19 +75,7 @@ XS CLK VMID PA0 PA1 PA2 PA3 PA4 PB0 PB1 PB2 PB3 PB4
 * flip-flop inputs of the sequencer, about 2 fF each
 {flop_loads}
 
-.options klu bypass=1
-.control
-set num_threads=1
-{leakage}
-save {saved}
-tran {step} {stop}n 0 {step}
-rusage all
-set wr_singlescale
-set wr_vecnames
-wrdata table.txt {saved}
-.endc
-.end
-"""
+{control}"""
 
 # The braces end the index inside the device name, which ngspice would
 # otherwise read as part of the variable name. The rings are stopped at the
@@ -170,8 +158,8 @@ def main():
     deck = DECK.format(header=header, netlist=netlist, root=ROOT,
                        arrays_include=f".include {include}", arrays=arrays(full),
                        switches=switch_sources(), run=run_points(), flop_loads=flops,
-                       leakage=LEAKAGE if full else "", saved=saved, step=MAX_STEP,
-                       stop=STOP_NS)
+                       control=spice.control(saved, MAX_STEP, STOP_NS,
+                                             first=LEAKAGE if full else ""))
     try:
         table, log, cpu = spice.run(folder, "pair.sp", deck, STOP_NS)
     except spice.RunError as error:

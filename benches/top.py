@@ -61,18 +61,7 @@ XDUT IREF CLK RUN STR CRS QA0 QA1 QA2 QA3 QA4 QB0 QB1 QB2 QB3 QB4
 * monitor outputs see a flip-flop input each
 {monitor_loads}
 
-.options klu bypass=1
-.control
-set num_threads=1
-save {saved}
-tran {step} {stop}n 0 {step}
-rusage all
-set wr_singlescale
-set wr_vecnames
-wrdata table.txt {saved}
-.endc
-.end
-"""
+{control}"""
 
 
 def rtl_parameter(name):
@@ -112,7 +101,7 @@ def main():
                      + [f"v({n})" for n in RING_A + RING_B + MONITOR_A + MONITOR_B + COUNT])
     deck = DECK.format(header=header, netlist=netlist, root=ROOT, en_rise=EN_RISE_NS,
                        en_edge=EN_RISE_NS + 1, select=select_lines(), monitor_loads=loads,
-                       saved=saved, step=MAX_STEP, stop=stop_ns)
+                       control=spice.control(saved, MAX_STEP, stop_ns))
     try:
         table, _, cpu = spice.run(folder, "top.sp", deck, stop_ns)
     except spice.RunError as error:

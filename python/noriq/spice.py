@@ -12,6 +12,25 @@ from . import waves
 FAILED = re.compile(r"Unable to open|^\s*Error", re.MULTILINE)
 
 
+CONTROL = """.options klu bypass=1
+.control
+set num_threads=1
+{first}save {saved}
+tran {step} {stop}n 0 {step}
+rusage all
+set wr_singlescale
+set wr_vecnames
+wrdata table.txt {saved}
+.endc
+.end
+"""
+
+
+def control(saved, step, stop_ns, first=""):
+    """Transient at a fixed maximum step, writing the saved vectors to table.txt."""
+    return CONTROL.format(first=first, saved=saved, step=step, stop=stop_ns)
+
+
 class RunError(RuntimeError):
     """An ngspice run that failed or stopped short."""
 
