@@ -137,10 +137,12 @@ def simulate(name, folder, title, unit_a, running, window_ns, vdd, header, netli
     saved = " ".join(["v(vmid)"] + [f"v({node})" for node in RING_A + RING_B])
     end = START_NS + window_ns
     run = [(0, 0), (RELEASE_NS, 0), (RELEASE_NS + 1, vdd)]
+    # without device bypass, so that equal rings run equal
+    control = spice.control(saved, MAX_STEP, end + 10, bypass=False)
     deck = DECK.format(title=title, header=header, netlist=netlist, root=ROOT, unit_a=unit_a,
                        vdd=vdd, switch_a=vdd if "a" in running else 0,
                        switch_b=vdd if "b" in running else 0, run=pwl(run), clock=CLOCK_NS,
-                       flop_loads=flops, control=spice.control(saved, MAX_STEP, end + 10))
+                       flop_loads=flops, control=control)
     run_folder = folder / name
     run_folder.mkdir(exist_ok=True)
     try:

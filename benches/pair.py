@@ -20,18 +20,22 @@ UNITS    = 128
 # Each phase opens the last phase's switches 10 ns after RUN has stopped the
 # rings and closes its own 10 ns later, so no two feeds are ever joined. It
 # then waits for the load loops, releases RUN on the same clock phase and
-# measures six clock periods. The last phase starts ring B from no current,
-# so it waits longest.
+# measures six clock periods. Ring B starts its alone phase from no current,
+# so both alone phases wait as long, and each idle ring has then been without
+# feed for the same time.
+#
+# Device bypass is off. With it, the two rings of a die without mismatch ran
+# up to 0.1% apart, twice the systematic offset allowed.
 #
 #   name       switches closed    switch   release  window
 PHASES = [
     ("straight", ("aa", "bb"),      0,      250,     (300, 600)),
     ("crossed",  ("ab", "ba"),      620,    1150,    (1200, 1500)),
-    ("alone_a",  ("aa",),           1520,   1950,    (2000, 2300)),
-    ("alone_b",  ("ab",),           2320,   3300,    (3350, 3650)),
+    ("alone_a",  ("aa",),           1520,   2500,    (2550, 2850)),
+    ("alone_b",  ("ab",),           2870,   3850,    (3900, 4200)),
 ]
 BREAK_NS = 10
-STOP_NS = 3662
+STOP_NS = 4212
 
 RING_A = [f"pa{i}" for i in range(5)]
 RING_B = [f"pb{i}" for i in range(5)]
@@ -158,7 +162,7 @@ def main():
     deck = DECK.format(header=header, netlist=netlist, root=ROOT,
                        arrays_include=f".include {include}", arrays=arrays(full),
                        switches=switch_sources(), run=run_points(), flop_loads=flops,
-                       control=spice.control(saved, MAX_STEP, STOP_NS,
+                       control=spice.control(saved, MAX_STEP, STOP_NS, bypass=False,
                                              first=LEAKAGE if full else ""))
     try:
         table, log, cpu = spice.run(folder, "pair.sp", deck, STOP_NS)

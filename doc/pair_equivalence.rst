@@ -21,23 +21,23 @@ schematic, 2026-12-22).
 2 Results
 ---------
 
-Both benches were run by ``make pair-equivalence`` without mismatch, on the
-schematic with the crossing, the replica VMID and the node capacitors of
-1.75 um on a side (2026-12-23, 200 ps maximum step with KLU and bypass). Each
-run measures the rings straight (each array on its own ring) and crossed, in
+Both benches were run without mismatch on the schematic with the crossing,
+the replica VMID and the node capacitors of 1.75 um on a side (signoff sim,
+2026-12-23, 200 ps maximum step with KLU and without device bypass). Each run
+measures the rings straight (each array on its own ring) and crossed, in
 windows of six clock periods. The table below lists the four frequencies of
 each run (ring A and ring B straight, then crossed), the largest difference of
 the full run from the reduced one, the off-unit leakage as a fraction of the
 unit current, and the CPU time of each run.
 
-======  ===================================  ===================================  ==========  =========  ===========  ========
-Corner  Reduced (MHz)                        Full (MHz)                           Largest     Leakage    CPU reduced  CPU full
-                                                                                  diff (%)    (%)
-======  ===================================  ===================================  ==========  =========  ===========  ========
-tt      120.21, 120.27, 120.14, 120.14       120.22, 120.13, 120.11, 120.21       0.12        0.00015    52 s         184 s
-ss      81.432, 81.466, 81.447, 81.432       81.450, 81.444, 81.445, 81.449       0.03        0          53 s         201 s
-ff      102.04, 102.04, 102.02, 101.98       102.04, 102.06, 101.97, 102.09      0.11        0.0071     54 s         192 s
-======  ===================================  ===================================  ==========  =========  ===========  ========
+======  ======================================  ======================================  ==========  =========  ===========  ========
+Corner  Reduced (MHz)                           Full (MHz)                              Largest     Leakage    CPU reduced  CPU full
+                                                                                        diff (%)    (%)
+======  ======================================  ======================================  ==========  =========  ===========  ========
+tt      120.6083, 120.6081, 120.6038, 120.6040  120.5990, 120.5990, 120.5870, 120.5870  0.014       0.00015    79 s         279 s
+ss      81.1266, 81.1266, 81.1206, 81.1206      81.1255, 81.1255, 81.1290, 81.1290      0.010       0          77 s         380 s
+ff      102.3354, 102.3354, 102.3115, 102.3115  102.3192, 102.3192, 102.3290, 102.3290  0.017       0.0071     71 s         363 s
+======  ======================================  ======================================  ==========  =========  ===========  ========
 
 The runs shared the machine with up to seven other simulations.
 
@@ -47,13 +47,8 @@ The runs shared the machine with up to seven other simulations.
 The leakage of the deselected units stays far below the 0.05% of the unit
 current that the reduced bench may neglect, with the worst case at ff.
 
-The frequencies agree within 0.03% at ss and within 0.12% at tt and ff, not
-within the 0.02% that the equivalence asks. The lumped load matches the full
-array in leakage and capacitance, so the difference is not a missing load. The
-two identical rings of one run differ by as much (up to 0.1% without mismatch),
-and a change of one junction area by 1e-16 um2 moved a one-ring-at-a-time
-difference by 0.05% (design note on the noise of the pair bench). The residue
-is the numerical noise of the ring trajectory under the time-step control, and
-it hides any equivalence below about 0.1%. Against the 1.6 to 1.8% sigma that
-the 40-die rows read, that error is small, so the reduced bench is used for the
-mismatch rows, and the equivalence stays in signoff/pending.
+The frequencies agree within 0.02% at every corner, so the reduced bench
+stands for the full arrays in the mismatch rows. An earlier run of both
+benches with device bypass on agreed only within 0.03% at ss and 0.12% at tt
+and ff, because bypass let two identical rings drift apart by up to 0.1%
+(design note on the noise of the pair bench).

@@ -18,3 +18,16 @@ residue is numerical, from the time-step control, and it is as large as the
 0.05% limit of the systematic offset. That row is judged on the extracted core
 once it is drawn. On the schematic its figure is printed but cannot tell a
 real offset below about 0.1%.
+
+The residue came from device bypass, which skips a device's evaluation when
+its terminal voltages have barely moved. The decision to skip differs between
+two identical devices whose voltages differ by rounding, so the two rings of a
+die without mismatch drifted apart. With bypass off, the straight and crossed
+differences read below 0.0002% at tt, ss and ff, at about 10% more CPU time
+(pair bench, schematic, 2026-12-23). The one-ring-at-a-time difference then
+still read 0.059% at tt, because ring B's alone phase started from no current
+after a longer wait than ring A's, with the idle ring unfed for a different
+time. With both alone phases waiting 980 ns after the switches move, it reads
+0.023%, 0.0002% and 0.012% at tt, ss and ff. The pair and lock benches now run
+without bypass. The whole-circuit bench keeps it, because its 256 static units
+are what bypass saves most on.

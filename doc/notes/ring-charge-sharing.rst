@@ -14,9 +14,17 @@ record). On the extracted core, whose starving-device drains carry twice the
 schematic's capacitance, the rings ran at 284 MHz at ff and 61 MHz at ss (pair
 bench, extracted, 2026-12-23).
 
-The remedy is in the stage, not in the sizes. With the inner device at the
-rail and the starving device next to the output, the starving device's drain
-is the output itself and the node that stores charge lies between two small
-devices, so the starving current sets the edge from its start. The drawn core
-and the benches are not yet changed over, and the ring rows at the crossings
-and the layout key stay in signoff/pending until they are.
+The remedy is in the stage, not in the sizes. A first trial put the inner
+device at the rail and the starving device next to the output, with the sizes
+unchanged. The rings then ran at 15.8, 13.5 and 18.6 MHz at tt, ss and ff
+(pair bench, schematic, 2026-12-23). The spread over the corners was small, as
+for a current-set edge, but the node between the two PMOS devices now
+discharges through the starving device's large gate-source capacitance into
+the output on every falling edge, against the NMOS pull-down. With starving
+devices of W 4 um and L 0.5 um the rings ran at 31.8, 20.3 and 42.7 MHz, and
+in the original order at 47.5, 28.5 and 69.7 MHz, each with alternate steps
+unequal by m = 0.25 to 0.48. A starving device large enough for the offset
+budget stores more charge per edge than the output node needs, wherever it
+sits in the stack. The drawn core and the benches are not yet changed over,
+and the ring rows at the crossings and the layout key stay in signoff/pending
+until they are.

@@ -12,7 +12,7 @@ from . import waves
 FAILED = re.compile(r"Unable to open|^\s*Error", re.MULTILINE)
 
 
-CONTROL = """.options klu bypass=1
+CONTROL = """.options klu bypass={bypass}
 .control
 set num_threads=1
 {first}save {saved}
@@ -26,9 +26,10 @@ wrdata table.txt {saved}
 """
 
 
-def control(saved, step, stop_ns, first=""):
+def control(saved, step, stop_ns, first="", bypass=True):
     """Transient at a fixed maximum step, writing the saved vectors to table.txt."""
-    return CONTROL.format(first=first, saved=saved, step=step, stop=stop_ns)
+    return CONTROL.format(first=first, saved=saved, step=step, stop=stop_ns,
+                          bypass=int(bypass))
 
 
 class RunError(RuntimeError):

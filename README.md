@@ -35,7 +35,7 @@ The table below lists the figures of the sign-off benches on the netlists of thi
 | vco_offset_sigma_max (project) | pair.ring_offset_pct, sigma of 40 dies | at most 1.2% | 1.16 | 1.21 | 1.23 | missed at ss and ff, pending |
 | step_asymmetry (project) | pair.step_asymmetry, no mismatch | at most 0.1 | 0.025 | 0.005 | 0.053 | met |
 | ring_frequency_min, _max (project) | pair.ring_mhz_min, _max | 80 to 125 MHz | 120.1 to 120.3 | 81.4 to 81.5 | 102.0 | met |
-| systematic_offset | pair.offset_pct, no mismatch | at most 0.05% | 0.096 | 0.042 | 0.057 | missed on the schematic; the extracted core is not yet in the pair bench, pending |
+| systematic_offset | pair.offset_pct, no mismatch | at most 0.05% | 0.023 | 0.0002 | 0.012 | met on the schematic core (signoff sim, 2026-12-23); not yet on the extracted core |
 | lock_range (project) | lock.lock_range_pct, one imposed point at 0.5% | at most 0.1% | 0 (did not lock at 0.5%; make lock-sweep locked at 0.05%, not at 0.1%) | | | met on the schematic core; the row is specified on the extracted core |
 | headroom | headroom.margin_mv | at least 50 mV | | 135.2 | | met |
 | stability | loop.phase_margin_deg | at least 60 deg | 65.3 | 68.4 | 68.6 | met |
@@ -43,7 +43,7 @@ The table below lists the figures of the sign-off benches on the netlists of thi
 | startup | startup.settle_us | at most 10 us | 1.17 | 1.34 | 1.01 | met |
 | model, logic and flow rows, power goal | | | | | | not built, pending |
 
-The pair bench's figures without mismatch carry about 0.1% of numerical noise, which sets the systematic offset on the schematic. The corner-crossing record and the pair bench equivalence record in doc/ list further runs outside CI.
+The pair and lock benches run without device bypass, which had let two identical rings drift up to 0.1% apart (failure note on the noise of the pair bench); the whole-circuit bench keeps it. The corner-crossing record and the pair bench equivalence record in doc/ list further runs outside CI.
 
 The VCO pair core is drawn in Magic and signed off on its own (DRC, LVS, and the load-loop margin on the extracted core), but the main configuration still simulates its schematic: extracted, the rings run at 109.5, 61.0 and 284 MHz at tt, ss and ff (pair bench, extracted, 2026-12-23), outside the 80 to 125 MHz window, as the VCO pair core layout record explains.
 
