@@ -136,9 +136,10 @@ the drawn core are named as not built, and stand in signoff/pending.
      - The stream runs on the pair and orientation with the largest half
        count. The systematic offset is measured with one ring running at a
        time. A lock bench on the extracted core imposes a small difference.
-     - pair bench offset_pct, one ring at a time (built). The stream choice in
-       the sequencer, its logic-bench case and the lock bench with its row
-       are not built yet.
+     - pair bench offset_pct, one ring at a time; lock bench and the project
+       row lock_range at tt on the schematic core (the extracted core waits
+       for its layout key). The stream choice in the sequencer and its
+       logic-bench case are not built yet.
    * - DR14
      - The VCO pair's own offset (3.4% for the pair on the first cut) is larger
        than the units' sigma, so every die would hold mostly ones or mostly
@@ -189,8 +190,8 @@ the drawn core are named as not built, and stand in signoff/pending.
      - serious
      - 200 ps step with KLU and bypass; the lock sweep as a recorded make
        target with one CI point.
-     - CPU time of each top run in the design notes; the lock bench is not
-       built yet.
+     - CPU time of each top run in the design notes; the lock sweep record
+       and the lock bench's CI point at 0.5%.
    * - DR21
      - The ring alarm fired on every die because the rings are stopped by
        design during the wake and each settle.
@@ -235,8 +236,13 @@ pooled response figures, comes with the model.
      - The offset is measured with one ring running at a time, both fed by
        array A's unit in turn. Over 40 dies the one-at-a-time and the
        straight-and-crossed offsets agree with a correlation of 0.995, so no
-       die locked. The lock bench and the stream's pair choice are not built.
-     - pair bench, 40 dies, tt, schematic, 2026-12-23
+       die locked. The lock bench imposes a difference on ring A's unit with
+       the supply through 5 ohm rails. On the schematic core, in a sweep with
+       device bypass on, the rings locked at 0.05% and not at 0.1%, and the
+       CI point at 0.5% stays unlocked without bypass. The
+       stream's pair choice is not built.
+     - pair bench, 40 dies, tt, schematic, 2026-12-23; make lock-sweep and
+       the lock bench at tt, schematic core, 2026-12-23
    * - VCO pair offset against the budget
      - Crossing switches and the straight and crossed halves in the pair
        bench. The pair's own offset is 1.16% (one sigma) at tt against the

@@ -97,7 +97,12 @@ for 10 us and then drifts by six steps, a third of the free beat, so the lock
 is weak. A straight line through the free differences has a slope of 1.04 to
 1.09 and meets delta = 0 at 0.07 to 0.10%. This is the rings' own difference
 at equal units, of the size of the numerical residue of the pair bench, so
-the 0.05% point runs the rings 0.095% apart. Measured in free difference, the
+the 0.05% point runs the rings 0.095% apart. That residue came from device
+bypass, which the lock and pair benches have since dropped (failure note on
+the noise of the pair bench). Without bypass the CI point's free difference
+is 0.537% at 0.5% imposed, and its ratio 0.973 (lock bench, tt, schematic
+core, 2026-12-23, 217 CPU s). The sweep has not been run again without
+bypass. Measured in free difference, the
 schematic's lock range lies between 0.095 and 0.17%.
 
 The CI point took 224.5 CPU seconds, over the 3 minutes that its budget
