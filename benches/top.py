@@ -21,6 +21,11 @@ SPARE_SAMPLES  = 3
 SETTLE_NS      = 2.0
 MAX_STEP       = "200p"
 
+# The XSPICE devices make ngspice lower trtol to 1, which holds the ring
+# frequency and beat at the values of a 100 ps step. It is set here, so that
+# another ngspice cannot change it unseen.
+PINNED = "set xtrtol=1\n"
+
 RING_A    = [f"xdut.pa{i}" for i in range(5)]
 RING_B    = [f"xdut.pb{i}" for i in range(5)]
 MONITOR_A = [f"ma{i}" for i in range(4)]
@@ -101,7 +106,7 @@ def main():
                      + [f"v({n})" for n in RING_A + RING_B + MONITOR_A + MONITOR_B + COUNT])
     deck = DECK.format(header=header, netlist=netlist, root=ROOT, en_rise=EN_RISE_NS,
                        en_edge=EN_RISE_NS + 1, select=select_lines(), monitor_loads=loads,
-                       control=spice.control(saved, MAX_STEP, stop_ns))
+                       control=spice.control(saved, MAX_STEP, stop_ns, first=PINNED))
     try:
         table, _, cpu = spice.run(folder, "top.sp", deck, stop_ns)
     except spice.RunError as error:

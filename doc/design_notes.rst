@@ -27,11 +27,25 @@ against 65 measured without them. The run at tt took 86198 time points, of
 which 19845 (23%) were rejected, and 331921 Newton iterations, 3.9 a point,
 with 63% of the time in device evaluation (rusage of that run). The pair
 bench, with the same rings and sampler but no co-simulation and only the
-selected units, rejects under 1% of its points (135 of 19500), so the
-rejections come with the full arrays or the sequencer's bridges and are the
-first place to look for a shorter run. Gear integration instead of the
+selected units, rejects under 1% of its points (135 of 19500). The
+rejections come from ngspice itself. Once a deck holds an XSPICE device it
+lowers trtol from 7 to 1 for the whole circuit, and one unconnected
+adc_bridge added to the pair bench raised its rejections from 0.5% to 18.8%.
+With trtol back at 7 the whole-circuit run rejected 0.4% and took 41% fewer
+Newton iterations, but its ring frequency fell by 1.0 to 1.4%, while at
+trtol 1 the 200 ps run matched a 100 ps run within 0.07% (short
+whole-circuit runs at tt, schematic, 2026-12-23). The run therefore keeps
+trtol at 1 and sets it in the deck. Gear integration instead of the
 trapezoidal rule rejected more points in the pair bench (1627) and saved
-nothing. The ss and ff figures of that row come from
+nothing.
+
+The pair bench keeps trtol at 7. Against a 20 ps step it reads the ring
+frequency 2.5% low (121.49, 121.93, 123.06 and 123.31 MHz at 120, 100, 50
+and 20 ps against 120.21 MHz at 200 ps, tt, schematic, 2026-12-23), and in
+the whole-circuit run one die's ring difference read 2% smaller at trtol 7
+than at trtol 1 (2.452% against 2.503%). The
+ring frequency rows therefore have about 2.5% less margin at the top of the
+window than the bench shows. The ss and ff figures of that row come from
 the CI run of 2026-12-23, with eight whole-circuit runs side by side, where the
 tt run took 1714 s and the runs with mismatch 1584 to 2110 s.
 
@@ -68,11 +82,13 @@ sequencer's power from the flow is not built yet, so the total against
 ======
 
 VMID is set by three resistors from a replica of the inner PMOS (VRT), from
-VDD and from VSS, so that VMID = 0.33 VRT + 0.37 VDD. The plan asked for the
+VDD and from VSS, so that VMID = 0.085 VRT + 0.45 VDD. The plan asked for the
 midpoint of the replica's trip point and mid-supply, which is
-0.5 VRT + 0.25 VDD in the same form. That midpoint left alternate steps
-unequal by m = 0.19 at ss, because the stage's effective trip point moves less
-over the corners than the replica alone, so the weights were fitted to equal
-steps at tt, ss and ff (failure note on unequal phase steps). The pair bench
-gives m = 0.025, 0.005 and 0.053 at tt, ss and ff, and 0.004 to 0.050 at the
-four corner crossings (schematic, 2026-12-23).
+0.5 VRT + 0.25 VDD in the same form. The weights are fitted to equal steps at
+tt, ss and ff instead (failure note on unequal phase steps). With the former
+stage, whose edges were set by stored charge, the fit was
+0.33 VRT + 0.37 VDD. With edges set by the starving current, equal steps
+need a threshold near mid-supply, and the replica keeps a small weight. The
+pair bench gives m = 0.040, 0.013 and 0.059 at tt, ss and ff on the extracted
+core (signoff sim, 2026-12-23), against 0.0017, 0.0003 and 0.0103 on the
+schematic, where the weights were fitted.

@@ -19,6 +19,9 @@ parallel, because the kit's generator and rule deck stop near 30 um a side.
 The script holds the sizes in one table at its top, which must follow the
 schematic.
 
+The picture below is drawn from the GDS by ``tools/layout_png.py`` (``make
+layout-png``).
+
 .. image:: vcopair_layout.png
 
 2 Sign-off of the drawn core
@@ -28,40 +31,44 @@ The core has its own configuration of kind analog
 (``signoff/noriq_core.toml``), with one row on the core alone: the phase
 margin of both load loops, on the extracted core fed by two unit-sized kit
 sources (``benches/core_loop.sp``). The table below lists its results
-(``signoff run``, 2026-12-23).
+(``signoff run``, 2026-12-23, starving devices W 8 um L 1 um and W 5 um
+L 1 um, node capacitors of 1.95 um).
 
 ===================================  ===========================================
 Check                                Result
 ===================================  ===========================================
 DRC (KLayout deck and Magic rules)   no violation
 LVS                                  72 devices and 18 ports match
-Area                                 207.7 um x 119.6 um, 24855 um2
-core_stability, extracted            65.1 deg at tt, 65.1 to 68.6 deg over tt, ss and ff
+Area                                 207.7 um x 111.1 um, 23079 um2
+core_stability, extracted            CORESTAB
 ===================================  ===========================================
 
-3 Extracted core in the pair bench
-----------------------------------
+3 Extracted core in the benches
+-------------------------------
 
-The sign-off configuration does not yet carry the core's layout key, so every
-other bench still simulates the schematic. The pair bench was run once on the
-extracted core (capacitance only) through a trial copy of that configuration
-with the key set, without mismatch. The table below compares it with the
-schematic on the same day.
+The main sign-off configuration carries the core's layout key, so every bench
+that holds the core simulates its extraction (capacitance only). Each stage
+node carries 4.0 to 5.1 fF of wiring, the starving drains 5.3 to 7.6 fF, and
+ring B's nets equal ring A's to 0.01 fF. The wiring slows the rings most at
+ss, where the passives are high, so the node capacitors were sized on the
+extracted core. The table below gives the pair bench without mismatch on the
+extracted core for three node capacitor sizes (signoff sim, 2026-12-23).
 
-====================  =============  =============  =============  =============  =============  =============
-Figure                tt schematic   tt extracted   ss schematic   ss extracted   ff schematic   ff extracted
-====================  =============  =============  =============  =============  =============  =============
-ring_mhz_min (MHz)    120.1          109.5          81.4           61.0           102.0          284.0
-offset_pct (%)        0.096          0.086          0.042          0.029          0.057          0.165
-step_asymmetry        0.025          0.099          0.005          0.073          0.053          0.314
-====================  =============  =============  =============  =============  =============  =============
+=================  ======================  ======================  ======================
+Node capacitor     tt (MHz, m)             ss (MHz, m)             ff (MHz, m)
+=================  ======================  ======================  ======================
+2.3 um             101.9, 0.038            70.6, 0.002             102.6, 0.050
+2.0 um             117.2, 0.039            81.4, 0.011             116.0, 0.058
+1.95 um (chosen)   120.04, 0.040           83.40, 0.013            118.28, 0.059
+1.9 um             122.9, 0.040            85.4, 0.015             120.8, 0.062
+=================  ======================  ======================  ======================
 
-The extracted rings miss the 80 to 125 MHz window at ss and ff, and their
-steps miss the 0.1 row at ff, so the layout key stays unset and the core is
-listed in signoff/pending. An earlier version of the layout ran wires for
-every stage node across the whole core (14 to 20 fF each) and gave 50 MHz and
-0.28% offset at tt; the present one has 3.6 to 4.8 fF of wiring on each stage
-node, equal in both rings to 0.01 fF, and under 0.04 fF between the rings'
-like nodes. Its starving devices' drain nodes carry 4 to 9 fF of wiring,
-twice the schematic's junctions, and the failure note on charge-dominated
-stages gives why that moves the fast corner to 284 MHz.
+The one-ring-at-a-time offset without mismatch of the chosen core reads
+0.001%, 0.003% and 0.004% at tt, ss and ff. The slow corner sets the lower
+bound and the typical corner the upper one, so the window leaves about 4% on
+each side. The pair bench reads the ring frequency about 2.5% below a 20 ps
+step (design notes, simulation cost), which takes most of the upper margin.
+
+The former stage (starving devices W 16 um L 2 um and W 4 um L 2 um) ran at
+109.5, 61.0 and 284 MHz extracted with m up to 0.31, because the charge stored
+on its starving drains switched the stages (ring stage record).

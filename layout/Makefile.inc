@@ -20,3 +20,12 @@ $(LAYOUT_GDS): layout/noriq_vcopair.tcl layout/Makefile.inc
 	  < /dev/null > $(LAYOUT_BUILD)/magic.log 2>&1
 	@test -s $@ || { cat $(LAYOUT_BUILD)/magic.log; echo "$@ not written" >&2; exit 1; }
 	@grep 'noriq_vcopair:' $(LAYOUT_BUILD)/magic.log
+
+# The README's picture of the core, committed; remade by hand after a layout
+# change, because CI has no reason to redraw it.
+PYTHON_EXE ?= python3
+
+.PHONY: layout-png
+
+layout-png: $(LAYOUT_GDS)
+	$(PYTHON_EXE) tools/layout_png.py $(LAYOUT_GDS) doc/vcopair_layout.png

@@ -14,8 +14,8 @@ set mos_size {
              diode      n     12     6      2
              follower   n     2      1      1
              tail       n     2      2      1
-             starvep    p     16     2      2
-             starven    n     4      2      2
+             starvep    p     8      1      2
+             starven    n     5      1      2
              inverterp  p     3      0.15   1
              invertern  n     1.5    0.15   1
              bufferp    p     0.84   0.15   1
@@ -25,7 +25,7 @@ set mos_size {
 # MIM sizes as in the schematic (um)
 #            role       W      L
 set mim_size {
-             stage      1.75   1.75
+             stage      1.95   1.95
              loop       28     28
              dominant   54     54
 }
@@ -51,7 +51,7 @@ set spine_width  0.6
 set axis_gap     0.35
 set lane_pitch   0.6
 set lane_width   0.26
-set column_pitch 2.7
+set column_pitch 3.2
 
 # ----------------------------------------------------------------------------
 # Drawing primitives
@@ -100,16 +100,19 @@ proc band {kind y x1 x2} {
 # ----------------------------------------------------------------------------
 
 # Reads back the saved cell: contact columns, gate contacts, diffusion and
-# capacitor layers, in um about the cell's origin.
+# capacitor layers, in um about the cell's origin. Magic drops the half-unit
+# scale from a cell whose coordinates all allow it, so the scale is read too.
 proc read_geometry {name} {
     set sd {}; set gates {}; set diff {}; set m3 {}; set capm {}; set m4 {}; set v3 {}; set top {}
     set layer ""
+    set unit 100.0
     set file [open $name.mag]
     foreach line [split [read $file] "\n"] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> num den]} { set unit [expr {100.0 * $den / $num}] }
         if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
         if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} { continue }
-        set a [expr {$a / 200.0}]; set b [expr {$b / 200.0}]
-        set c [expr {$c / 200.0}]; set d [expr {$d / 200.0}]
+        set a [expr {$a / $unit}]; set b [expr {$b / $unit}]
+        set c [expr {$c / $unit}]; set d [expr {$d / $unit}]
         switch -- $layer {
             pdiffc - ndiffc { lappend sd [list [expr {($a + $c) / 2.0}] [expr {$b - 0.06}] [expr {$d + 0.06}]] }
             polycont        { lappend gates [list [expr {($a + $c) / 2.0}] [expr {$a - 0.06}] [expr {$c + 0.06}] [expr {$b - 0.03}] [expr {$d + 0.03}]] }
@@ -395,10 +398,7 @@ set cell_tail_d     [cell_of tail dummy down]
 load $ring_cell -quiet
 set edit_cell $ring_cell
 
-set lane0 [expr {-($axis_gap + max([width $cell_sp], [width $cell_sn]) + $row_gap \
-    + max([width $cell_sp_dummy], [width $cell_sn_dummy]) + 0.7)}]
 proc lane {k} { global lane0 lane_pitch; return [expr {$lane0 - $k * $lane_pitch}] }
-set gate_line_x [expr {[lane 4] - 0.9}]
 
 # Stack of starving devices, stage 0 nearest the inner rows: s = 1 builds up
 # from the band at y (PMOS), s = -1 down (NMOS). Row k's drains leave on
@@ -464,6 +464,13 @@ set source_n(0) [strip_x $run_n 1]
 set x_dummy [expr {$run_x - 6 * $column_pitch}]
 lassign [diff_box $p(0)] a b c p_top
 lassign [diff_box $n(0)] a n_bottom c d
+
+# Lanes run outside both the stack rows and the stage columns, so that no
+# lane passes beside a drop of an earlier stage.
+set lane0 [expr {-($axis_gap + max([width $cell_sp], [width $cell_sn]) + $row_gap \
+    + max([width $cell_sp_dummy], [width $cell_sn_dummy]) + 0.7)}]
+set lane0 [expr {min($lane0, $source_p(4) - 0.7, $source_n(4) - 0.7)}]
+set gate_line_x [expr {[lane 4] - 0.9}]
 
 # Stage capacitors in one row under the NMOS, plates on one VSS sheet
 lassign $mim(stage) cap_w cap_l

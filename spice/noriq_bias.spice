@@ -26,8 +26,8 @@ XMRP VRT VRT VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad='int((nf+1)/2) *
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.14 / W' nrs='0.14 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMRS VRT VBN VSS VSS sky130_fd_pr__nfet_01v8 L=3 W=0.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.14 / W' nrs='0.14 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XRV VRT VMID VSS sky130_fd_pr__res_high_po_0p35 L=200 mult=1 m=1
-XRM1 VDD VMID VSS sky130_fd_pr__res_high_po_0p35 L=175 mult=1 m=1
-XRM2 VMID VSS VSS sky130_fd_pr__res_high_po_0p35 L=215 mult=1 m=1
+XRV VRT VMID VSS sky130_fd_pr__res_high_po_0p35 L=770 mult=1 m=1
+XRM1 VDD VMID VSS sky130_fd_pr__res_high_po_0p35 L=146 mult=1 m=1
+XRM2 VMID VSS VSS sky130_fd_pr__res_high_po_0p35 L=139 mult=1 m=1
 XCM VMID VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 .ends

@@ -47,21 +47,21 @@ T {W 3 L 0.15: a replica
 of the inner PMOS} 2950 -345 0 0 0.25 0.25 {}
 T {W 0.5 L 3 on VBN: about 2 uA,
 near the inner PMOS's threshold} 2950 -25 0 0 0.25 0.25 {}
-T {5 uS from VRT} 2980 -240 0 0 0.25 0.25 {}
-T {5.7 uS from VDD} 3320 -285 0 0 0.25 0.25 {}
-T {4.7 uS to VSS} 3320 -85 0 0 0.25 0.25 {}
+T {1.3 uS from VRT} 2980 -240 0 0 0.25 0.25 {}
+T {6.85 uS from VDD} 3320 -285 0 0 0.25 0.25 {}
+T {7.2 uS to VSS} 3320 -85 0 0 0.25 0.25 {}
 T {holds VMID
 against kickback} 3610 -80 0 0 0.25 0.25 {}
-T {The SAFF threshold sits midway between the stages' trip point
-and mid-supply, which makes alternate phase steps equal. A
-stage's output starts to rise once its falling input turns the
-inner PMOS on, and the stored charge behind that device then
-sets the edge, so the trip point is taken from a replica of the
-inner PMOS at a trickle current.} 2680 120 0 0 0.25 0.25 {}
-T {VMID = 0.33 VRT + 0.37 VDD, from conductances of 5, 5.7 and
-4.7 uS. The weights are fitted to equal steps at tt, ss and ff,
-where half and half left the slow and cold corner 70 mV low.
-VMID's 65 kohm source is held against kickback by XCM.} 2680 250 0 0 0.25 0.25 {}
+T {The SAFF threshold is set where alternate phase steps come out
+equal. A stage's output starts to move once its input turns the
+inner device on, so the threshold follows the trip point, taken
+from a replica of the inner PMOS at a trickle current, and
+mid-supply.} 2680 120 0 0 0.25 0.25 {}
+T {VMID = 0.085 VRT + 0.45 VDD, from conductances of 1.3, 6.85 and
+7.2 uS. The weights are fitted to equal steps at tt, ss and ff.
+With edges set by the starving current, equal steps need a
+threshold near mid-supply, and the replica's small weight follows
+the corners. VMID's 65 kohm source is held against kickback by XCM.} 2680 250 0 0 0.25 0.25 {}
 T {nrd and nrs are set to 0.14 / W, the default of the kit's models, in place
 of the symbol's 0.29 / W. The models put nrd and nrs times the diffusion
 sheet resistance in series with drain and source, so the cell keeps the
@@ -293,19 +293,19 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po_0p35.sym} 3020 -160 1 0 {name=RV
-L=200
+L=770
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
 }
 C {sky130_fd_pr/res_high_po_0p35.sym} 3200 -260 2 0 {name=RM1
-L=175
+L=146
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
 }
 C {sky130_fd_pr/res_high_po_0p35.sym} 3200 -60 2 0 {name=RM2
-L=215
+L=139
 model=res_high_po_0p35
 spiceprefix=X
 mult=1

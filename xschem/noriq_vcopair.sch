@@ -35,23 +35,26 @@ pole above crossover with
 9 pF of mirror gates} 950 -25 0 0 0.25 0.25 {}
 T {equal to the load, so the
 diode sees the unit current} 1450 -365 0 0 0.25 0.25 {}
-T {W/L 2 as the NMOS starving
-devices, 72 um2 for matching} 1450 -25 0 0 0.25 0.25 {}
-T {W/L of the load, about 12 uA per
-stage. Two fingers share the drain
-to halve the charge it dumps
-into the stage} 2140 -380 0 1 0.25 0.25 {}
+T {W/L 2 and 72 um2 for
+matching} 1450 -25 0 0 0.25 0.25 {}
+T {W/L of the load, about 16 uA.
+A quarter of the first area, so the
+node above the inner device holds
+little charge. Two fingers share
+the drain} 2140 -380 0 1 0.25 0.25 {}
 T {wide enough to pass 12 uA
 near its threshold, slow
 and cold} 2140 -265 0 1 0.25 0.25 {}
 T {half the inner PMOS} 2140 -95 0 1 0.25 0.25 {}
-T {W/L of the diode. Two
-fingers share the drain} 2140 135 0 1 0.25 0.25 {}
+T {W 5 L 1, about 17 uA: the short
+device copies the diode weakly, so
+it is wider to match the PMOS side.
+Two fingers share the drain} 2140 135 0 1 0.25 0.25 {}
 T {NAND on RUN, starved and
 loaded like the inverters} 2690 -330 0 0 0.25 0.25 {}
-T {about 7 fF, with the
-sampler sets about
-100 MHz at tt} 2960 -20 0 0 0.25 0.25 {}
+T {about 8 fF, sized on the
+extracted core to keep
+ss and tt in 80 to 125 MHz} 2960 -20 0 0 0.25 0.25 {}
 T {ring B} 10700 -700 0 1 0.5 0.5 {}
 T {load loop} 10700 -620 0 1 0.4 0.4 {}
 T {NMOS mirror branch} 9700 -620 0 1 0.4 0.4 {}
@@ -72,23 +75,26 @@ pole above crossover with
 9 pF of mirror gates} 9850 -25 0 1 0.25 0.25 {}
 T {equal to the load, so the
 diode sees the unit current} 9350 -365 0 1 0.25 0.25 {}
-T {W/L 2 as the NMOS starving
-devices, 72 um2 for matching} 9350 -25 0 1 0.25 0.25 {}
-T {W/L of the load, about 12 uA per
-stage. Two fingers share the drain
-to halve the charge it dumps
-into the stage} 8660 -380 0 0 0.25 0.25 {}
+T {W/L 2 and 72 um2 for
+matching} 9350 -25 0 1 0.25 0.25 {}
+T {W/L of the load, about 16 uA.
+A quarter of the first area, so the
+node above the inner device holds
+little charge. Two fingers share
+the drain} 8660 -380 0 0 0.25 0.25 {}
 T {wide enough to pass 12 uA
 near its threshold, slow
 and cold} 8660 -265 0 0 0.25 0.25 {}
 T {half the inner PMOS} 8660 -95 0 0 0.25 0.25 {}
-T {W/L of the diode. Two
-fingers share the drain} 8660 135 0 0 0.25 0.25 {}
+T {W 5 L 1, about 17 uA: the short
+device copies the diode weakly, so
+it is wider to match the PMOS side.
+Two fingers share the drain} 8660 135 0 0 0.25 0.25 {}
 T {NAND on RUN, starved and
 loaded like the inverters} 8110 -330 0 1 0.25 0.25 {}
-T {about 7 fF, with the
-sampler sets about
-100 MHz at tt} 7840 -20 0 1 0.25 0.25 {}
+T {about 8 fF, sized on the
+extracted core to keep
+ss and tt in 80 to 125 MHz} 7840 -20 0 1 0.25 0.25 {}
 T {nrd and nrs are set to 0.14 / W, the default of the kit's models, in place
 of the symbol's 0.29 / W. The models put nrd and nrs times the diffusion
 sheet resistance in series with drain and source, so the cell keeps the
@@ -570,8 +576,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 2300 -340 0 0 {name=MSPA0
-W=16
-L=2
+W=8
+L=1
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -640,8 +646,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2300 160 0 0 {name=MSNA0
-W=4
-L=2
+W=5
+L=1
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -655,14 +661,14 @@ spiceprefix=X
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2920 -120 0 0 {name=CLA0
 model=cap_mim_m3_1
-W=1.75
-L=1.75
+W=1.95
+L=1.95
 MF=1
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 3180 -340 0 0 {name=MSPA1
-W=16
-L=2
+W=8
+L=1
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -703,8 +709,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 3180 160 0 0 {name=MSNA1
-W=4
-L=2
+W=5
+L=1
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -718,14 +724,14 @@ spiceprefix=X
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3440 -120 0 0 {name=CLA1
 model=cap_mim_m3_1
-W=1.75
-L=1.75
+W=1.95
+L=1.95
 MF=1
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 3680 -340 0 0 {name=MSPA2
-W=16
-L=2
+W=8
+L=1
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -766,8 +772,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 3680 160 0 0 {name=MSNA2
-W=4
-L=2
+W=5
+L=1
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -781,14 +787,14 @@ spiceprefix=X
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3940 -120 0 0 {name=CLA2
 model=cap_mim_m3_1
-W=1.75
-L=1.75
+W=1.95
+L=1.95
 MF=1
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 4180 -340 0 0 {name=MSPA3
-W=16
-L=2
+W=8
+L=1
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -829,8 +835,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 4180 160 0 0 {name=MSNA3
-W=4
-L=2
+W=5
+L=1
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -844,14 +850,14 @@ spiceprefix=X
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4440 -120 0 0 {name=CLA3
 model=cap_mim_m3_1
-W=1.75
-L=1.75
+W=1.95
+L=1.95
 MF=1
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 4680 -340 0 0 {name=MSPA4
-W=16
-L=2
+W=8
+L=1
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -892,8 +898,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 4680 160 0 0 {name=MSNA4
-W=4
-L=2
+W=5
+L=1
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -907,8 +913,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4940 -120 0 0 {name=CLA4
 model=cap_mim_m3_1
-W=1.75
-L=1.75
+W=1.95
+L=1.95
 MF=1
 spiceprefix=X
 }
@@ -997,8 +1003,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 8500 -340 0 1 {name=MSPB0
-W=16
-L=2
+W=8
+L=1
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1067,8 +1073,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 8500 160 0 1 {name=MSNB0
-W=4
-L=2
+W=5
+L=1
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1082,14 +1088,14 @@ spiceprefix=X
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} 7880 -120 0 1 {name=CLB0
 model=cap_mim_m3_1
-W=1.75
-L=1.75
+W=1.95
+L=1.95
 MF=1
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 7620 -340 0 1 {name=MSPB1
-W=16
-L=2
+W=8
+L=1
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1130,8 +1136,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 7620 160 0 1 {name=MSNB1
-W=4
-L=2
+W=5
+L=1
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1145,14 +1151,14 @@ spiceprefix=X
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} 7360 -120 0 1 {name=CLB1
 model=cap_mim_m3_1
-W=1.75
-L=1.75
+W=1.95
+L=1.95
 MF=1
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 7120 -340 0 1 {name=MSPB2
-W=16
-L=2
+W=8
+L=1
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1193,8 +1199,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 7120 160 0 1 {name=MSNB2
-W=4
-L=2
+W=5
+L=1
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1208,14 +1214,14 @@ spiceprefix=X
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} 6860 -120 0 1 {name=CLB2
 model=cap_mim_m3_1
-W=1.75
-L=1.75
+W=1.95
+L=1.95
 MF=1
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 6620 -340 0 1 {name=MSPB3
-W=16
-L=2
+W=8
+L=1
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1256,8 +1262,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 6620 160 0 1 {name=MSNB3
-W=4
-L=2
+W=5
+L=1
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1271,14 +1277,14 @@ spiceprefix=X
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} 6360 -120 0 1 {name=CLB3
 model=cap_mim_m3_1
-W=1.75
-L=1.75
+W=1.95
+L=1.95
 MF=1
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 6120 -340 0 1 {name=MSPB4
-W=16
-L=2
+W=8
+L=1
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1319,8 +1325,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 6120 160 0 1 {name=MSNB4
-W=4
-L=2
+W=5
+L=1
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1334,8 +1340,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5860 -120 0 1 {name=CLB4
 model=cap_mim_m3_1
-W=1.75
-L=1.75
+W=1.95
+L=1.95
 MF=1
 spiceprefix=X
 }

@@ -25,6 +25,15 @@ devices of W 4 um and L 0.5 um the rings ran at 31.8, 20.3 and 42.7 MHz, and
 in the original order at 47.5, 28.5 and 69.7 MHz, each with alternate steps
 unequal by m = 0.25 to 0.48. A starving device large enough for the offset
 budget stores more charge per edge than the output node needs, wherever it
-sits in the stack. The drawn core and the benches are not yet changed over,
-and the ring rows at the crossings and the layout key stay in signoff/pending
-until they are.
+sits in the stack.
+
+The fix kept the order and shrank the starving devices to W 8 um L 1 um
+(PMOS) and W 5 um L 1 um (NMOS), a quarter of the PMOS channel area, with
+larger node capacitors. The slow trials above had also been starved by the
+short NMOS, which copies the diode weakly, not only by their order. The ring
+frequency then follows the starving current with a sensitivity of 0.96
+against 0.73, and the extracted core runs at 120.0, 83.4 and 118.3 MHz at tt,
+ss and ff where the former one ran at 109.5, 61.0 and 284 MHz (ring stage
+record, VCO pair core layout record). Charge on the starving drains still
+moves the frequency (6% for 5 fF on every PMOS starving drain at tt), so the
+node capacitors are sized on the extracted core.
