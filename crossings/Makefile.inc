@@ -27,11 +27,14 @@ corner-crossings: generated netlists
 crossings-runs: $(CROSSINGS_RUNS)
 
 # The sign-off command's own lines of every run: its figures and its verdict on
-# each row that the configuration holds. A run without its figure line fails.
+# each row that the configuration holds. A run without its figure line fails,
+# and so does a voided one, whose line names the bench but holds no figure.
 crossings-table:
 	@status=0; for run in $(CROSSINGS_RUNS:.figures=); do \
 	  bench=$$(basename $$(dirname $$run)); corner=$$(basename $$run); \
-	  grep -E "^$$bench $$corner:|^row " $$run.log || { echo "$$bench $$corner: no figures" >&2; status=1; }; \
+	  grep -E "^$$bench $$corner:|^row " $$run.log; \
+	  grep -qE "^$$bench $$corner: [A-Za-z_][A-Za-z0-9_]*=" $$run.log || \
+	    { echo "$$bench $$corner: no figures" >&2; status=1; }; \
 	done; exit $$status
 
 # -----------------------------------------------------------------------------

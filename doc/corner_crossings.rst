@@ -178,3 +178,37 @@ the first decision after the operating point is disturbed.
 
 The whole-circuit bench, the mismatch runs and the full-array pair bench were
 not run at the crossings.
+
+5 Second run on the resized stage
+---------------------------------
+
+After the starving devices were resized and the core's layout key was set,
+``make corner-crossings`` was run again (2026-12-23), so the pair bench
+simulated the extracted core. Sections 3 and 4 describe the former stage on
+the schematic. The table below lists the pair bench's figures at each
+crossing, without mismatch.
+
+============  ================  ==============  ==============
+Crossing      Rings (MHz)       step_asymmetry  offset_pct (%)
+============  ================  ==============  ==============
+ss_cold_high  89.53 to 89.54    0.0083          0.0036
+ff_hot_low    152.59 to 152.61  0.1188          0.0147
+ss_rc_low     99.72 to 99.74    0.0267          0.0004
+ff_rc_high    99.77 to 99.79    0.0478          0.0085
+============  ================  ==============  ==============
+
+The startup, headroom and loop benches met their limits at every crossing,
+with settling in 1.03 to 1.23 us, at least 135.2 mV of headroom and at least
+66.9 deg of phase margin. The capacitor corner now moves the rings by about
+16% at ff, against 22% before, and ff_rc_high lies inside the window. At
+ff_hot_low the rings run at 152.6 MHz, above the 125 MHz limit, and their
+steps are unequal by 0.119, above the 0.1 row. A ring whose edges are set by
+its starving current runs faster at low supply, because each node swings less,
+and the step from 1.98 V to 1.62 V accounts for a factor of 1.22 of the 1.29
+between the fast corner's 118.3 MHz and this crossing. Both misses stay
+listed.
+
+The sampler bench again found no decision edge at ff_rc_high, because the
+SAFF read 5 mV below VMID as high, and the sign-off command voided the run.
+The first version of the make target took the voided run's line for a figure
+line and exited 0. It now requires a figure on that line, and fails.
