@@ -137,9 +137,8 @@ the drawn core are named as not built, and stand in signoff/pending.
        count. The systematic offset is measured with one ring running at a
        time. A lock bench on the extracted core imposes a small difference.
      - pair bench offset_pct, one ring at a time; lock bench and the project
-       row lock_range at tt on the schematic core (the extracted core waits
-       for its layout key). The stream choice in the sequencer and its
-       logic-bench case are not built yet.
+       row lock_range at tt on the extracted core. The stream choice in the
+       sequencer and its logic-bench case are not built yet.
    * - DR14
      - The VCO pair's own offset (3.4% for the pair on the first cut) is larger
        than the units' sigma, so every die would hold mostly ones or mostly
@@ -237,12 +236,13 @@ pooled response figures, comes with the model.
        array A's unit in turn. Over 40 dies the one-at-a-time and the
        straight-and-crossed offsets agree with a correlation of 0.995, so no
        die locked. The lock bench imposes a difference on ring A's unit with
-       the supply through 5 ohm rails. On the schematic core, in a sweep with
-       device bypass on, the rings locked at 0.05% and not at 0.1%, and the
-       CI point at 0.5% stays unlocked without bypass. The
+       the supply through 5 ohm rails. On the former stage's schematic core,
+       in a sweep with device bypass on, the rings locked at 0.05% and not at
+       0.1%. On the extracted core of the resized stage the CI point at 0.5%
+       stays unlocked (ratio 0.976). The
        stream's pair choice is not built.
-     - pair bench, 40 dies, tt, schematic, 2026-12-23; make lock-sweep and
-       the lock bench at tt, schematic core, 2026-12-23
+     - pair bench, 40 dies, tt, schematic, 2026-12-23; make lock-sweep at tt,
+       schematic core, and the lock bench at tt, extracted core, 2026-12-23
    * - VCO pair offset against the budget
      - Crossing switches and the straight and crossed halves in the pair
        bench. The pair's own offset is 1.16% (one sigma) at tt against the

@@ -50,11 +50,18 @@ smallest_delta_pct the smallest delta held, since a range below the smallest
 point cannot be seen. CI holds the point at 0.5%, whose beat lasts about
 1.7 us at 120 MHz. The make target lock-sweep runs 1, 0.5, 0.2, 0.1 and
 0.05% at tt. The project row lock_range holds lock_range_pct at 0.1% or
-less at tt. It is specified on the extracted core, and runs on the schematic
-core until the core's layout key is set.
+less at tt on the extracted core, which the bench simulates now that the
+core's layout key is set.
 
 2 Results
 ---------
+
+On the extracted core with the resized stage, the CI point at 0.5% ran the
+rings 0.523% apart alone and 0.510% together, a ratio of 0.976, so they did
+not lock (lock bench, tt, extracted, 2026-12-23, 282 CPU s). A sweep on that
+core was started and stopped after its 0.2% point to free the machine for
+CI, so its points were not evaluated. The runs below are of the former stage
+on the schematic core.
 
 Both runs were made at tt without mismatch on 2026-12-23, with a 200 ps
 maximum step, KLU and bypass. The VCO pair core was simulated as its

@@ -43,3 +43,10 @@ row stays in signoff/pending with that figure. The drawn core adds about
 15 fF of wiring to each stage node, so the node capacitors, the VMID weights
 and the mirrors are sized again on the extracted core, which will be the third
 attempt.
+
+Attempt 3 is the resized stage of the ring stage record (starving devices
+W 8 um L 1 um and W 5 um L 1 um, node capacitors of 1.95 um) on the extracted
+core, with attempt 1's mirrors. Its 40-die sigma is 0.97%, 1.51% and 1.08% at
+tt, ss and ff (CI run of 2026-12-23 on e920897), so it meets the row at tt and
+ff and misses it at ss, where the smaller starving devices add their mismatch.
+The row stays in signoff/pending with that figure.
