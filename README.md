@@ -20,32 +20,32 @@ The analog blocks left of the sequencer are transistor level (SKY130, ngspice). 
 
 ## 2 Results
 
-The table below lists the figures of the sign-off benches on the netlists of this release (2026-12-23). The whole-circuit figures come from the runs of the CI run of that day on the first commit of the release, whose beat was recounted with the present measurement code, which drops kickback glitches (failure note on the rings' own beat), and the others from the same CI run or from `signoff sim` runs of the same netlists. Every figure comes from the schematic (transistor netlists with junction areas and estimated wire loads, nothing extracted) unless it says extracted, and the model rows are not built yet. Mismatch rows use the fixed seeds of 40 dies.
+The table below lists the figures of the CI run of 2026-12-23 on commit e920897 (`signoff run`). The VCO pair core is simulated as its extraction (capacitance only) in every bench that holds it; every other block is schematic (junction areas and estimated wire loads). The model rows are not built yet. Mismatch rows use the fixed seeds of 40 dies.
 
 | Row | Figure | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| function_tt | top.count_error_lsb, seeds 1 and 2 | at most 2 LSB | 0, 0 | | | met |
-| function_corners | top.count_error_lsb, seeds 1 and 2 | at most 2 LSB | 0, 0 | 0, 1 | 0, 1 | met |
-| (count on the same dies) | top.count | | -162, -63 | -27, -23 | -158, -30 | |
+| function_tt | top.count_error_lsb, seeds 1 and 2 | at most 2 LSB | 1, 1 | | | met |
+| function_corners | top.count_error_lsb, seeds 1 and 2 | at most 2 LSB | 1, 1 | 1, 1 | 0, 1 | met |
+| (count on the same dies) | top.count | | -68, 76 | -44, 84 | -91, 27 | |
 | function_samples | top.samples | at least 100 | 103 | 103 | 103 | met |
-| zero_count | top.count_abs, no mismatch | at most 1 LSB | 0 | 3 | 4 | missed at ss and ff, pending |
-| analog_power | top.analog_power_uw | at most 400 uW | 337.4 | | | met |
-| unit_pair_sigma | pair.freq_diff_pct, sigma of 40 dies | at least 1% | 1.80 | 1.62 | 1.73 | met |
-| unit_pair_sigma_max (project) | pair.freq_diff_pct, sigma of 40 dies | at most 2.4% | 1.80 | 1.62 | 1.73 | met |
-| vco_offset_sigma_max (project) | pair.ring_offset_pct, sigma of 40 dies | at most 1.2% | 1.16 | 1.21 | 1.23 | missed at ss and ff, pending |
-| step_asymmetry (project) | pair.step_asymmetry, no mismatch | at most 0.1 | 0.025 | 0.005 | 0.053 | met |
-| ring_frequency_min, _max (project) | pair.ring_mhz_min, _max | 80 to 125 MHz | 120.1 to 120.3 | 81.4 to 81.5 | 102.0 | met |
-| systematic_offset | pair.offset_pct, no mismatch | at most 0.05% | 0.023 | 0.0002 | 0.012 | met on the schematic core (signoff sim, 2026-12-23); not yet on the extracted core |
-| lock_range (project) | lock.lock_range_pct, one imposed point at 0.5% | at most 0.1% | 0 (did not lock at 0.5%; make lock-sweep locked at 0.05%, not at 0.1%) | | | met on the schematic core; the row is specified on the extracted core |
+| zero_count | top.count_abs, no mismatch | at most 1 LSB | 1 | 1 | 1 | met |
+| analog_power | top.analog_power_uw | at most 400 uW | 356.4 | | | met |
+| unit_pair_sigma | pair.freq_diff_pct, sigma of 40 dies | at least 1% | 1.37 | 1.60 | 1.33 | met |
+| unit_pair_sigma_max (project) | pair.freq_diff_pct, sigma of 40 dies | at most 2.4% | 1.37 | 1.60 | 1.33 | met |
+| vco_offset_sigma_max (project) | pair.ring_offset_pct, sigma of 40 dies | at most 1.2% | 0.97 | 1.51 | 1.08 | missed at ss, pending |
+| step_asymmetry (project) | pair.step_asymmetry, no mismatch | at most 0.1 | 0.040 | 0.013 | 0.059 | met |
+| ring_frequency_min, _max (project) | pair.ring_mhz_min, _max | 80 to 125 MHz | 120.04 | 83.40 to 83.41 | 118.27 to 118.30 | met |
+| systematic_offset | pair.offset_pct, no mismatch | at most 0.05% | 0.001 | 0.003 | 0.004 | met |
+| lock_range (project) | lock.lock_range_pct, one imposed point at 0.5% | at most 0.1% | 0 (ratio 0.976, not locked) | | | met |
 | headroom | headroom.margin_mv | at least 50 mV | | 135.2 | | met |
-| stability | loop.phase_margin_deg | at least 60 deg | 65.3 | 68.4 | 68.6 | met |
+| stability | loop.phase_margin_deg | at least 60 deg | 68.5 | 71.1 | 72.5 | met |
 | core_stability (drawn core, own configuration) | loop.phase_margin_deg, core fed by two unit-sized sources | at least 60 deg | 65.1 (extracted) | 65.1 to 68.6 over the three corners (extracted) | | met, DRC clean, LVS matched |
-| startup | startup.settle_us | at most 10 us | 1.17 | 1.34 | 1.01 | met |
+| startup | startup.settle_us | at most 10 us | 1.17 | 1.34 | 1.02 | met |
 | model, logic and flow rows, power goal | | | | | | not built, pending |
 
 The pair and lock benches run without device bypass, which had let two identical rings drift up to 0.1% apart (failure note on the noise of the pair bench); the whole-circuit bench keeps it. The corner-crossing record and the pair bench equivalence record in doc/ list further runs outside CI.
 
-The VCO pair core is drawn in Magic and signed off on its own (DRC, LVS, and the load-loop margin on the extracted core), but the main configuration still simulates its schematic: extracted, the rings run at 109.5, 61.0 and 284 MHz at tt, ss and ff (pair bench, extracted, 2026-12-23), outside the 80 to 125 MHz window, as the VCO pair core layout record explains.
+The VCO pair core is drawn in Magic, signed off on its own (DRC, LVS, load-loop margin on the extracted core), and its extraction is what the main configuration simulates (VCO pair core layout record, ring stage record).
 
 ![VCO pair core layout](doc/vcopair_layout.png)
 
