@@ -40,7 +40,7 @@ Check                                Result
 DRC (KLayout deck and Magic rules)   no violation
 LVS                                  72 devices and 18 ports match
 Area                                 207.7 um x 111.1 um, 23079 um2
-core_stability, extracted            CORESTAB
+core_stability, extracted            68.5 deg at tt, 68.5 to 71.8 deg over tt, ss and ff (2.3 um node capacitors)
 ===================================  ===========================================
 
 3 Extracted core in the benches
