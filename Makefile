@@ -6,9 +6,9 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/noriq.toml
 
-GENERATED := spice/noriq_array.spice spice/noriq_analog.spice benches/select.inc
+GENERATED := spice/noriq_array.spice spice/noriq_analog.spice benches/select.inc benches/array_reduced.inc
 
-.PHONY: all generated check-generated test pytest top signoff pair-equivalence clean
+.PHONY: all generated check-generated test pytest top signoff pair-equivalence numerics pull top-equivalence clean
 
 all: generated netlists layout cosim
 
@@ -27,6 +27,9 @@ generated: $(GENERATED)
 spice/noriq_array.spice: tools/gen_array.py
 	$(PYTHON) tools/gen_array.py > $@
 
+benches/array_reduced.inc: tools/gen_array.py
+	$(PYTHON) tools/gen_array.py --reduced > $@
+
 spice/noriq_analog.spice benches/select.inc &: tools/gen_analog.py
 	$(PYTHON) tools/gen_analog.py
 
@@ -35,6 +38,8 @@ check-generated:
 	@mkdir -p build/generated
 	$(PYTHON) tools/gen_array.py > build/generated/noriq_array.spice
 	cmp build/generated/noriq_array.spice spice/noriq_array.spice
+	$(PYTHON) tools/gen_array.py --reduced > build/generated/array_reduced.inc
+	cmp build/generated/array_reduced.inc benches/array_reduced.inc
 	cp spice/noriq_analog.spice build/generated/noriq_analog.committed
 	cp benches/select.inc build/generated/select.committed
 	$(PYTHON) tools/gen_analog.py
@@ -54,8 +59,19 @@ test: check-generated check-netlists rtl-lint rtl-test pytest
 # Whole circuit and sign-off
 # -----------------------------------------------------------------------------
 
+# One whole-circuit run at tt without mismatch: the rows of the mismatch dies
+# and the model's agreement are left out, and the rows that are not built yet
+# are named from the pending list.
+TOP_OUT := build/top
+TOP_LOG := $(TOP_OUT)/spec/top/tt/command.log
 top: all
-	$(SIGNOFF) sim $(CONFIG) top --corner tt
+	@echo "top: one whole-circuit run at tt without mismatch, about an hour of CPU time; log in $(TOP_LOG)"
+	$(SIGNOFF) sim $(CONFIG) top --corner tt --samples 0 --out $(TOP_OUT)
+	@grep -E '^(count|beat|samples|count_error_lsb|analog_power_uw|cpu_s) = ' $(TOP_LOG) \
+	  || { echo "top: the run printed no count"; exit 1; }
+	@echo "top: not built yet, so not printed:"
+	@grep -E '^noriq:spec:(model_agreement|response|intra|stream|logic|flow)' signoff/pending \
+	  | sed -e 's/^noriq:spec:/  /'
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
@@ -67,6 +83,29 @@ pair-equivalence: all
 	  $(SIGNOFF) sim $(CONFIG) pair --corner $$corner --samples 0 || exit 1; \
 	  $(SIGNOFF) sim $(CONFIG) pair_full --corner $$corner --samples 0 || exit 1; \
 	done
+
+# The numerics check: ring A alone swept through its unit current, and the
+# pair phases, on the chosen settings and on the 20 ps reference (numerics
+# record in doc/). JOBS ngspice runs at a time, one thread each.
+JOBS ?= 2
+numerics: all
+	NORIQ_JOBS=$(JOBS) $(SIGNOFF) sim $(CONFIG) numerics_chosen --corner tt --samples 0 --out build/numerics/chosen_runs
+	NORIQ_JOBS=$(JOBS) $(SIGNOFF) sim $(CONFIG) numerics_reference --corner tt --samples 0 --out build/numerics/reference_runs
+	$(PYTHON) benches/numerics.py --compare build/numerics | tee build/numerics/record.txt
+
+# The sample clock's pull: ring A alone swept through the nearest harmonic of
+# the clock at each corner (pull record in doc/).
+PULL_CORNERS ?= tt,ss,ff
+pull: all
+	NORIQ_JOBS=$(JOBS) $(SIGNOFF) sim $(CONFIG) pull --corner $(PULL_CORNERS) --samples 0 --out build/pull
+	@grep -H -E '^(probe|harmonic|line|pulled|held|smallest|running)' build/pull/spec/pull/*/command.log
+
+# The whole-circuit part of the pair equivalence record: the nominal run at
+# each corner on the reduced arrays, against the full-array nominal runs that
+# the sign-off holds (count and beat within 1 LSB).
+top-equivalence: all
+	NORIQ_TOP_ARRAYS=reduced $(SIGNOFF) sim $(CONFIG) top --corner tt,ss,ff --samples 0 --out build/top_reduced
+	@grep -H -E '^(count|beat|reduced_arrays|cpu_s) = ' build/top_reduced/spec/top/*/command.log
 
 clean:
 	rm -rf build

@@ -14,17 +14,17 @@ LOCK_LOG    := $(LOCK_OUT)/spec/lock/tt/command.log
 lock-sweep: all
 	$(SIGNOFF) sim $(CONFIG) lock --corner tt --samples 0 -D lock_deltas=$(LOCK_DELTAS) --out $(LOCK_OUT)
 	@awk -F' = ' ' \
-	  /^(free_pct|both_pct|beat_ratio|locked|window_us|cpu_s)_/ { \
+	  /^(free_pct|both_pct|beat_ratio|adler_pct|locked|window_us|cpu_s)_/ { \
 	    point = $$1; sub(/.*_/, "", point); figure = substr($$1, 1, length($$1) - length(point) - 1); \
 	    gsub(/p/, ".", point); sub(/^m/, "-", point); \
 	    if (!(point in seen)) { seen[point] = 1; order[++count] = point } \
 	    value[point, figure] = $$2 } \
-	  /^lock_range(_free)?_pct|^cpu_s / { total[$$1] = $$2 } \
+	  /^(lock_range_pct|largest_locked_pct|cpu_s) / { total[$$1] = $$2 } \
 	  END { \
-	    format = "%-9s %-10s %-10s %-7s %-7s %-10s %s\n"; \
-	    printf format, "delta_%", "free_%", "both_%", "ratio", "locked", "window_us", "cpu_s"; \
+	    format = "%-9s %-10s %-10s %-7s %-10s %-7s %-10s %s\n"; \
+	    printf format, "delta_%", "free_%", "both_%", "ratio", "adler_%", "locked", "window_us", "cpu_s"; \
 	    for (i = 1; i <= count; i++) { p = order[i]; \
 	      printf format, p, value[p, "free_pct"], value[p, "both_pct"], value[p, "beat_ratio"], \
-	        value[p, "locked"], value[p, "window_us"], value[p, "cpu_s"] } \
-	    printf "lock_range_pct = %s, lock_range_free_pct = %s, cpu_s = %s\n", \
-	      total["lock_range_pct"], total["lock_range_free_pct"], total["cpu_s"] }' $(LOCK_LOG)
+	        value[p, "adler_pct"], value[p, "locked"], value[p, "window_us"], value[p, "cpu_s"] } \
+	    printf "lock_range_pct = %s, largest_locked_pct = %s, cpu_s = %s\n", \
+	      total["lock_range_pct"], total["largest_locked_pct"], total["cpu_s"] }' $(LOCK_LOG)

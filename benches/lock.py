@@ -13,9 +13,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from noriq import spice, waves  # noqa: E402
+from noriq import rig, spice, waves  # noqa: E402
 
-MAX_STEP   = "200p"
 CI_DELTA   = 0.5
 CLOCK_NS   = 50
 RELEASE_NS = 250
@@ -88,35 +87,6 @@ XS   CLK VMID PA0 PA1 PA2 PA3 PA4 PB0 PB1 PB2 PB3 PB4
 # Netlist
 # ----------------------------------------------------------------------------
 
-# Ring A's unit is the listed unit's own subcircuit with the W of its source
-# device scaled by 1 + delta, so the two units differ in nothing else and both
-# follow any change of the cell. The saturated source sets the current in
-# proportion to W, and the cascode passes it on.
-def skewed_unit(netlist, delta):
-    text = re.sub(r"\n\+", " ", netlist.read_text())
-    found = re.findall(r"^\.subckt\s+noriq_unit\s.*?^\.ends\b[^\n]*", text,
-                       re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if len(found) != 1:
-        sys.exit(f"lock: {len(found)} definitions of noriq_unit in {netlist}")
-    lines = found[0].splitlines()
-    for end in (0, -1):
-        lines[end] = re.sub(r"\bnoriq_unit\b", "noriq_unit_skewed", lines[end], flags=re.IGNORECASE)
-
-    # the source device is the one whose gate is VBN
-    source = [index for index, line in enumerate(lines)
-              if line[:1].upper() == "X" and len(line.split()) > 2
-              and line.split()[2].upper() == "VBN"]
-    if len(source) != 1:
-        sys.exit(f"lock: {len(source)} devices of noriq_unit have their gate on VBN")
-    line = lines[source[0]]
-    width = re.search(r"\bw\s*=\s*([0-9.]+(?:e[-+]?[0-9]+)?)\b", line, re.IGNORECASE)
-    if not width:
-        sys.exit("lock: no plain W on the source device of noriq_unit")
-    scaled = float(width.group(1)) * (1 + delta / 100)
-    lines[source[0]] = line[:width.start(1)] + f"{scaled:.9g}" + line[width.end(1):]
-    return "\n".join(lines)
-
-
 def pwl(points):
     return " ".join(f"{time}n {value}" for time, value in points)
 
@@ -137,8 +107,8 @@ def simulate(name, folder, title, unit_a, running, window_ns, vdd, header, netli
     saved = " ".join(["v(vmid)"] + [f"v({node})" for node in RING_A + RING_B])
     end = START_NS + window_ns
     run = [(0, 0), (RELEASE_NS, 0), (RELEASE_NS + 1, vdd)]
-    # without device bypass, so that equal rings run equal
-    control = spice.control(saved, MAX_STEP, end + 10, bypass=False)
+    # on the numerics that every ring-frequency bench shares
+    control = spice.control(saved, end + 10)
     deck = DECK.format(title=title, header=header, netlist=netlist, root=ROOT, unit_a=unit_a,
                        vdd=vdd, switch_a=vdd if "a" in running else 0,
                        switch_b=vdd if "b" in running else 0, run=pwl(run), clock=CLOCK_NS,
@@ -211,14 +181,15 @@ def main():
 
     # ring A alone at its nominal unit, for the length of the windows
     frequency, _, cpu_total = simulate("probe", folder, "ring A alone, nominal unit",
-                                       skewed_unit(netlist, 0.0), "a", 6 * CLOCK_NS, **spice)
+                                       rig.skewed_unit(netlist, 0.0), "a", 6 * CLOCK_NS, **spice)
     nominal = frequency["a"]
     print(f"probe_mhz = {nominal / 1e6:.4f}")
 
     locked = []
+    estimates = []
     for delta in points:
         name = tag(delta)
-        unit_a = skewed_unit(netlist, delta)
+        unit_a = rig.skewed_unit(netlist, delta)
 
         # The sample clock pulls each ring back and forth by a few steps over
         # microseconds, so each ring alone is read over more than one beat of
@@ -253,8 +224,13 @@ def main():
             sys.exit(f"lock: the window together holds less than one free beat at {delta:+g}%")
         both_pct = 200 * beat / (frequency["a"] + frequency["b"])
         is_locked = abs(both_pct) < abs(free_pct) / 2
+
+        # Adler: a beat pulled by the coupling is sqrt(free^2 - range^2), so a
+        # point outside the range still gives the range.
+        adler = math.sqrt(max(free_pct ** 2 - both_pct ** 2, 0.0))
+        estimates.append(adler)
         if is_locked:
-            locked.append((abs(delta), abs(free_pct)))
+            locked.append(abs(delta))
 
         print(f"fa_alone_mhz_{name} = {free['a'] / 1e6:.5f}")
         print(f"fb_alone_mhz_{name} = {free['b'] / 1e6:.5f}")
@@ -263,15 +239,14 @@ def main():
         print(f"free_pct_{name} = {free_pct:.5f}")
         print(f"both_pct_{name} = {both_pct:.5f}")
         print(f"beat_ratio_{name} = {both_pct / free_pct:.4f}")
+        print(f"adler_pct_{name} = {adler:.5f}")
         print(f"locked_{name} = {int(is_locked)}")
         print(f"window_us_{name} = {window_both / 1000:.2f}")
         print(f"cpu_s_{name} = {cpu:.1f}")
 
-    # With no point locked, the range lies below the smallest difference held,
-    # which is printed beside it so that the figure is read with its floor.
-    widest = max(locked, default=(0.0, 0.0))
-    print(f"lock_range_pct = {widest[0]:g}")
-    print(f"lock_range_free_pct = {widest[1]:.5f}")
+    # A locked point's estimate is its whole free difference, a lower bound.
+    print(f"lock_range_pct = {max(estimates):.5f}")
+    print(f"largest_locked_pct = {max(locked, default=0.0):g}")
     print(f"smallest_delta_pct = {min(abs(delta) for delta in points):g}")
     print(f"cpu_s = {cpu_total:.1f}")
 

@@ -19,12 +19,9 @@ SYNC_SAMPLES   = 2
 COUNTED        = 100
 SPARE_SAMPLES  = 3
 SETTLE_NS      = 2.0
-MAX_STEP       = "200p"
 
-# The XSPICE devices make ngspice lower trtol to 1, which holds the ring
-# frequency and beat at the values of a 100 ps step. It is set here, so that
-# another ngspice cannot change it unseen.
-PINNED = "set xtrtol=1\n"
+# The transient runs on the numerics that every ring-frequency bench shares
+# (python/noriq/numerics.py, numerics record in doc/).
 
 RING_A    = [f"xdut.pa{i}" for i in range(5)]
 RING_B    = [f"xdut.pb{i}" for i in range(5)]
@@ -37,7 +34,7 @@ DECK = """* Noriq whole circuit, sequencer in co-simulation
 
 .include {header}
 .include {netlist}
-.include {root}/spice/noriq_array.spice
+{arrays}
 .include {root}/spice/noriq_sampler.spice
 .include {root}/spice/noriq_analog.spice
 .include bridges.inc
@@ -69,12 +66,12 @@ XDUT IREF CLK RUN STR CRS QA0 QA1 QA2 QA3 QA4 QB0 QB1 QB2 QB3 QB4
 {control}"""
 
 
-def rtl_parameter(name):
-    """A localparam of the sequencer, so the run length follows the RTL."""
-    text = (ROOT / "rtl/noriq_seq.sv").read_text()
+def rtl_parameter(name, source="rtl/noriq_seq.sv"):
+    """A localparam of the RTL, so the run length follows it."""
+    text = (ROOT / source).read_text()
     found = re.search(rf"localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", text)
     if not found:
-        sys.exit(f"top: {name} not found in rtl/noriq_seq.sv")
+        sys.exit(f"top: {name} not found in {source}")
     return int(found.group(1))
 
 
@@ -96,7 +93,8 @@ def main():
     (folder / "bridges.inc").write_text(bridges.replace("{ROOT}", str(ROOT)))
 
     # The run ends a few samples after the last counted one.
-    samples = (SYNC_SAMPLES + rtl_parameter("WakeSamples") + rtl_parameter("SettleSamples")
+    samples = (SYNC_SAMPLES + rtl_parameter("CosimWakeSamples", "rtl/noriq_cosim.sv")
+               + rtl_parameter("SettleSamples")
                + COUNTED + SPARE_SAMPLES)
     stop_ns = EN_RISE_NS + PERIOD_NS * samples
 
@@ -104,9 +102,21 @@ def main():
                       for name in MONITOR_A + MONITOR_B)
     saved = " ".join(["v(clk)", f"v({CLOCK})", "v(run)", "i(vsense)"]
                      + [f"v({n})" for n in RING_A + RING_B + MONITOR_A + MONITOR_B + COUNT])
-    deck = DECK.format(header=header, netlist=netlist, root=ROOT, en_rise=EN_RISE_NS,
+    # Without mismatch both full arrays; a mismatch die holds the selected unit
+    # with the other 127 as their load (pair equivalence record).
+    mismatch = re.search(r"^\.param\s+MC_MM_SWITCH\s*=\s*1\b", Path(header).read_text(),
+                         re.MULTILINE | re.IGNORECASE)
+    if mismatch:
+        arrays = (f".include {ROOT}/benches/array_load.inc\n"
+                  f".include {ROOT}/benches/array_reduced.inc")
+    else:
+        arrays = f".include {ROOT}/spice/noriq_array.spice"
+    if os.environ.get("NORIQ_TOP_ARRAYS") == "reduced":      # the equivalence record's run
+        arrays = (f".include {ROOT}/benches/array_load.inc\n"
+                  f".include {ROOT}/benches/array_reduced.inc")
+    deck = DECK.format(header=header, netlist=netlist, root=ROOT, en_rise=EN_RISE_NS, arrays=arrays,
                        en_edge=EN_RISE_NS + 1, select=select_lines(), monitor_loads=loads,
-                       control=spice.control(saved, MAX_STEP, stop_ns, first=PINNED))
+                       control=spice.control(saved, stop_ns))
     try:
         table, _, cpu = spice.run(folder, "top.sp", deck, stop_ns)
     except spice.RunError as error:
@@ -120,6 +130,7 @@ def main():
         sys.exit(f"top: no counted samples ({error})")
 
     print(f"cpu_s = {cpu:.1f}")
+    print(f"reduced_arrays = {int(arrays != f'.include {ROOT}/spice/noriq_array.spice')}")
     for name in ("count", "beat", "samples", "count_error_lsb", "count_abs", "analog_power_uw"):
         print(f"{name} = {figures[name]}")
 

@@ -217,7 +217,82 @@ the drawn core are named as not built, and stand in signoff/pending.
        steps).
      - step_asymmetry row at every corner, corner-crossing record.
 
-3 Cases on the plan
+3 Third round
+=============
+
+A review of the drawn core and of the CI that signed it off gave DR25 to
+DR32. DR25, DR26, DR27, DR30 and DR31 concern simulation and the benches and
+are taken here; DR28, DR29 and DR32 concern the circuit, the layout and the
+settle time, and come with later work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR25
+     - At a 200 ps maximum step with trtol 7 a free ring locked onto the step
+       grid (a period of exactly 42 steps over 0.2% of current), so a small
+       difference, a zero count or a lock could be numerical.
+     - serious
+     - One set of numerics for every bench that reads a ring frequency: 50 ps
+       maximum step, trtol 1, no device bypass, trapezoidal, KLU. Ring A alone
+       swept through its current moves 0.106 to 0.110 MHz for each 0.1% and
+       reads 0.03% below a 20 ps reference.
+     - numerics record (make numerics); pair, lock, pull and whole-circuit
+       benches on the same settings.
+   * - DR26
+     - CI cost 532 CPU minutes, beyond a two-core machine's 120 minutes.
+     - serious
+     - .ci/run prints the CPU minutes of each sign-off and of the whole run.
+       Cuts taken: each pair phase from its own operating point with a
+       100 ns window (no load-loop waits), the whole-circuit run without the
+       bias wake that its operating point already holds, and the mismatch dies
+       of the whole-circuit bench on reduced arrays. The checked numerics cost
+       about seven times more a simulated microsecond than the former ones, so
+       the whole run is still far above the 140-minute mark: not met.
+     - CPU time record; the CPU line of .ci/run.
+   * - DR27
+     - The lock row printed 0 or 0.5 and could not fail at 0.1%.
+     - serious
+     - lock_range_pct is the Adler estimate sqrt(free^2 - together^2) at the
+       CI point; the sweep is a make target.
+     - lock_range row; lock range record.
+   * - DR28
+     - The analog blocks draw 356 uW at tt, too much beside the sequencer.
+     - serious
+     - Comes with the power work; not built here.
+     - analog_power row; the 290 uW target is not built yet.
+   * - DR29
+     - The core's starving devices and capacitors are mirrored, not
+       interdigitated.
+     - serious
+     - Comes with the redrawn core; not built here.
+     - not built yet.
+   * - DR30
+     - The pair and whole-circuit benches ran on different numerics, so a
+       model fitted on pair runs would miss the count by about 3%.
+     - moderate
+     - Same settings in every ring-frequency bench (DR25).
+     - numerics module shared by the benches; model_agreement when built.
+   * - DR31
+     - The sample clock pulls the rings toward its harmonics.
+     - moderate
+     - A pull bench sweeps ring A alone through the nearest harmonic with the
+       clock running; the record gives the pulled width.
+     - pull record (make pull).
+   * - DR32
+     - The sequencer waits 400 ns after each change where the load loop needs
+       450 to 1000 ns, and no bench starts from STR low.
+     - moderate
+     - Comes with the settle bench; not built here.
+     - not built yet.
+
+4 Cases on the plan
 ===================
 
 Three of the cases raised on the plan concern circuits and benches. The table

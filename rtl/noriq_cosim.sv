@@ -23,7 +23,12 @@ module noriq_cosim (
   logic signed   [15:0] count;
   logic                 sample;
 
-  noriq_seq sequencer (
+  // The whole-circuit deck starts from an operating point at which the bias
+  // has settled, and the startup bench judges the bias's own settling from a
+  // supply ramp, so the run waits only four samples for the bias.
+  localparam int CosimWakeSamples = 4;
+
+  noriq_seq #(.WakeSamples(CosimWakeSamples)) sequencer (
     .clk    (din[10]),
     .en     (din[11]),
     .qa     (din[4:0]),

@@ -4,7 +4,12 @@
 
 `timescale 1ns / 1ps
 
-module noriq_seq (
+// WakeSamples waits for the bias after reset. The product keeps the default,
+// set from the startup bench's slowest settling with margin; the whole-circuit
+// bench, which starts from a settled operating point, sets a shorter wake.
+module noriq_seq #(
+  parameter int WakeSamples = 64
+) (
   input  logic                clk,
   input  logic                en,
   input  logic         [4:0]  qa,
@@ -17,7 +22,6 @@ module noriq_seq (
   output logic                sample
 );
 
-  localparam int WakeSamples   = 64;
   localparam int SettleSamples = 8;
   localparam int WindowSamples = 256;
   localparam int LastPair      = 127;
