@@ -8,7 +8,7 @@ CONFIG  := signoff/noriq.toml
 
 GENERATED := spice/noriq_array.spice spice/noriq_analog.spice benches/select.inc benches/array_reduced.inc
 
-.PHONY: all generated check-generated test pytest top signoff pair-equivalence numerics pull top-equivalence clean
+.PHONY: all generated check-generated test pytest top signoff pair-equivalence numerics pull top-equivalence lock-paths clean
 
 all: generated netlists layout cosim
 
@@ -76,13 +76,13 @@ top: all
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
 
-# Reduced and full-array pair benches without mismatch at every corner; the
-# results are recorded by hand in doc/pair_equivalence.rst.
+# Reduced and full-array pair benches, and the pair bench with the whole ring
+# monitors, without mismatch at every corner; the results are recorded by hand
+# in the pair bench equivalence record.
 pair-equivalence: all
-	for corner in tt ss ff; do \
-	  $(SIGNOFF) sim $(CONFIG) pair --corner $$corner --samples 0 || exit 1; \
-	  $(SIGNOFF) sim $(CONFIG) pair_full --corner $$corner --samples 0 || exit 1; \
-	done
+	$(SIGNOFF) sim $(CONFIG) pair --corner tt,ss,ff --samples 0 --out build/equivalence/pair
+	$(SIGNOFF) sim $(CONFIG) pair_full --corner tt,ss,ff --samples 0 --out build/equivalence/pair_full
+	$(SIGNOFF) sim $(CONFIG) pair_monitors --corner tt,ss,ff --samples 0 --out build/equivalence/pair_monitors
 
 # The numerics check: ring A alone swept through its unit current, and the
 # pair phases, on the chosen settings and on the 20 ps reference (numerics
@@ -91,7 +91,15 @@ JOBS ?= 2
 numerics: all
 	NORIQ_JOBS=$(JOBS) $(SIGNOFF) sim $(CONFIG) numerics_chosen --corner tt --samples 0 --out build/numerics/chosen_runs
 	NORIQ_JOBS=$(JOBS) $(SIGNOFF) sim $(CONFIG) numerics_reference --corner tt --samples 0 --out build/numerics/reference_runs
+	NORIQ_JOBS=$(JOBS) $(SIGNOFF) sim $(CONFIG) numerics_reference_running --corner tt --samples 0 --out build/numerics/reference_running_runs
 	$(PYTHON) benches/numerics.py --compare build/numerics | tee build/numerics/record.txt
+
+# The lock bench's point with the supply rails taken out and with the sample
+# clock held low, to find the rings' coupling path (lock range record).
+lock-paths: all
+	NORIQ_LOCK_PATH=rails $(SIGNOFF) sim $(CONFIG) lock --corner tt --samples 0 --out build/lock_path_rails
+	NORIQ_LOCK_PATH=clock $(SIGNOFF) sim $(CONFIG) lock --corner tt --samples 0 --out build/lock_path_clock
+	@grep -H -E '^(free_pct|both_pct|adler_pct|locked)_' build/lock_path_*/spec/lock/tt/command.log
 
 # The sample clock's pull: ring A alone swept through the nearest harmonic of
 # the clock at each corner (pull record in doc/).

@@ -22,6 +22,12 @@ START_NS   = 300
 ALONE      = 1.2
 TOGETHER   = 2
 LONGEST_US = 60
+RAIL_OHM   = 5
+
+# Outside the row, to find the coupling path: NORIQ_LOCK_PATH=rails runs the
+# supply without its rails (ideal, 1 mohm), NORIQ_LOCK_PATH=clock holds the
+# sample clock low (lock range record).
+PATHS = ("", "rails", "clock")
 
 RING_A = [f"pa{i}" for i in range(5)]
 RING_B = [f"pb{i}" for i in range(5)]
@@ -41,8 +47,8 @@ DECK = """* Noriq VCO pair lock, {title}
 * decoupling. At the ring frequency it is above 700 ohm, so the rails' shared
 * resistance carries the rings' current pulses to both rings.
 VSUP VEXT 0    {vdd}
-RVDD VEXT VDD  5
-RVSS VSS  0    5
+RVDD VEXT VDD  {rail}
+RVSS VSS  0    {rail}
 XCD  VDD  VSS  sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 
 * reference, 10 uA from 1 Mohm
@@ -70,8 +76,8 @@ VRUN RUND 0 pwl({run})
 RRUN RUND RUN 1k
 XV   IA IA IB IB RUN VBN PA0 PA1 PA2 PA3 PA4 PB0 PB1 PB2 PB3 PB4 VDD VSS noriq_vcopair
 
-* sampler, clock through 500 ohm with 1 ns edges
-VCLK CLKD 0 pulse(0 {vdd} 25n 1n 1n 24n {clock}n)
+* sampler, clock through 500 ohm with 1 ns edges (or held low, see PATHS)
+VCLK CLKD 0 {clock}
 RCLK CLKD CLK 500
 XS   CLK VMID PA0 PA1 PA2 PA3 PA4 PB0 PB1 PB2 PB3 PB4
 + QA0 QA1 QA2 QA3 QA4 QB0 QB1 QB2 QB3 QB4
@@ -109,10 +115,15 @@ def simulate(name, folder, title, unit_a, running, window_ns, vdd, header, netli
     run = [(0, 0), (RELEASE_NS, 0), (RELEASE_NS + 1, vdd)]
     # on the numerics that every ring-frequency bench shares
     control = spice.control(saved, end + 10)
+    path = os.environ.get("NORIQ_LOCK_PATH", "")
+    if path not in PATHS:
+        sys.exit(f"lock: NORIQ_LOCK_PATH={path} is none of {', '.join(PATHS[1:])}")
+    clock = "0" if path == "clock" else f"pulse(0 {vdd} 25n 1n 1n 24n {CLOCK_NS}n)"
+    rail = "1m" if path == "rails" else RAIL_OHM
     deck = DECK.format(title=title, header=header, netlist=netlist, root=ROOT, unit_a=unit_a,
                        vdd=vdd, switch_a=vdd if "a" in running else 0,
-                       switch_b=vdd if "b" in running else 0, run=pwl(run), clock=CLOCK_NS,
-                       flop_loads=flops, control=control)
+                       switch_b=vdd if "b" in running else 0, run=pwl(run), clock=clock,
+                       rail=rail, flop_loads=flops, control=control)
     run_folder = folder / name
     run_folder.mkdir(exist_ok=True)
     try:

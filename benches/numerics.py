@@ -13,9 +13,14 @@
 # with the clock running gives the figures that the pair bench reads.
 #
 #   numerics.py --settings chosen|reference   one set, in $SIGNOFF_DIR
+#   numerics.py --settings reference --running=-0.2,-0.1
+#                                             only those clock-running points
 #   numerics.py --compare FOLDER              the record's table and checks
 #
-# The set's results go to build/numerics/SETTINGS.json for --compare.
+# The set's results go to build/numerics/SETTINGS.json (SETTINGS_running.json
+# for --running) for --compare. A step of the clock-running sweep that the
+# chosen set holds is run again on the reference, to tell the numerics from
+# the sample clock's own pull.
 
 import argparse
 import concurrent.futures
@@ -61,6 +66,38 @@ def run_point(settings, vdd, folder, name, phases, stop_ns, clock, skew):
                     ROOT, vdd, phases, stop_ns, clock=clock, settings=settings, skew_pct=skew)
     _, _, cpu = spice.run_phases(folder, "run.sp", deck, [p[0] for p in phases], stop_ns)
     return cpu
+
+
+def measure_running(settings_name, jobs, scales):
+    """Only the clock-running points at scales, on one set."""
+    settings = {"chosen": numerics.CHOSEN, "reference": numerics.REFERENCE}[settings_name]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    here = Path(os.environ["SIGNOFF_DIR"])
+    stop = rig.RELEASE_NS + START_NS + WINDOW_NS + 15
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {scale: pool.submit(run_point, settings, vdd, here / f"running_{scale:+.1f}",
+                                      "point", [("point", ("aa",), RUNNING * (1 + scale / 100))],
+                                      stop, True, None)
+                   for scale in scales}
+        cpu = {}
+        for scale, future in futures.items():
+            try:
+                cpu[f"running_{scale:+.1f}"] = future.result()
+            except spice.RunError as error:
+                sys.exit(f"numerics: running {scale:+.1f}: {error}")
+    points = {}
+    for scale in scales:
+        found = frequencies(here / f"running_{scale:+.1f}", "point",
+                            rig.RELEASE_NS + START_NS, rig.RELEASE_NS + START_NS + WINDOW_NS)
+        if "a" not in found:
+            sys.exit(f"numerics: ring A does not run at running {scale:+.1f}%")
+        points[f"{scale:+.1f}"] = found["a"] / 1e6
+        print(f"f_running_{scale:+.1f}_mhz = {found['a'] / 1e6:.4f}".replace("+", "p").replace("-", "m"))
+    out = ROOT / "build/numerics"
+    out.mkdir(parents=True, exist_ok=True)
+    (out / f"{settings_name}_running.json").write_text(
+        json.dumps({"settings": settings, "cpu_s": cpu, "running": points}, indent=1))
+    print(f"cpu_s = {sum(cpu.values()):.1f}")
 
 
 def measure(settings_name, jobs):
@@ -187,7 +224,8 @@ def compare(folder):
             for key in c:
                 if key.endswith("_pct"):
                     rel = 100 * (c[key] - r[key]) / max(abs(r[key]), 1e-9)
-                    line = f"  {key:13s} {c[key]:+.5f} {r[key]:+.5f}  {rel:+.1f}% of the reference"
+                    line = (f"  {key:13s} {c[key]:+.5f} {r[key]:+.5f}  {rel:+.1f}% of the reference, "
+                            f"{c[key] - r[key]:+.5f} apart")
                     if run == "pair_skew" and abs(rel) > 2:
                         missed.append(f"{run} {key} at window {start}+{length} ns is {rel:+.1f}% off")
                 else:
@@ -196,6 +234,21 @@ def compare(folder):
                     if abs(rel) > 0.1:
                         missed.append(f"{run} {key} at window {start}+{length} ns is {rel:+.3f}% off")
                 print(line)
+    # the held step of the clock-running sweep, again on the reference
+    try:
+        again = json.loads((folder / "reference_running.json").read_text())
+    except OSError:
+        again = None
+        print("clock running on the reference: not run")
+    except ValueError as error:
+        sys.exit(f"numerics: reference_running.json: {error}")
+    if again:
+        print("clock running, the same points (chosen, reference, error):")
+        for scale, value in again["running"].items():
+            mine = chosen["sweeps"]["running"][SCALES.index(float(scale))]
+            print(f"  {scale}%  {mine:.4f} {value:.4f}  {100 * (mine / value - 1):+.3f}%")
+        print("CPU seconds, reference running: "
+              + ", ".join(f"{k} {v:.0f}" for k, v in again["cpu_s"].items()))
     print("CPU seconds, chosen: " + ", ".join(f"{k} {v:.0f}" for k, v in chosen["cpu_s"].items()))
     print("CPU seconds, reference: " + ", ".join(f"{k} {v:.0f}" for k, v in reference["cpu_s"].items()))
     for line in missed:
@@ -208,12 +261,22 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--settings", choices=("chosen", "reference"))
     parser.add_argument("--compare", type=Path)
+    parser.add_argument("--running", help="comma list of clock-running scales, alone")
     parser.add_argument("--jobs", type=int, default=int(os.environ.get("NORIQ_JOBS", "1")))
     args = parser.parse_args()
     if args.compare:
         sys.exit(compare(args.compare))
     if not args.settings:
         sys.exit("numerics: give --settings or --compare")
+    if args.running:
+        try:
+            scales = [float(x) for x in args.running.split(",")]
+        except ValueError:
+            sys.exit(f"numerics: --running {args.running} is not a list of numbers")
+        if not all(x in SCALES for x in scales):
+            sys.exit(f"numerics: --running takes scales of {SCALES}")
+        measure_running(args.settings, max(1, args.jobs), scales)
+        return
     measure(args.settings, max(1, args.jobs))
 
 

@@ -62,7 +62,10 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--full", action="store_true",
                         help="both 128-unit arrays, with the off units' leakage")
-    full = parser.parse_args().full
+    parser.add_argument("--monitors", action="store_true",
+                        help="the whole ring monitors in place of their loads")
+    arguments = parser.parse_args()
+    full = arguments.full
 
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -71,7 +74,8 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     deck = rig.deck("pair 0 straight, crossed and one ring at a time", header, netlist,
                     ROOT, vdd, [(name, closed, 1.0) for name, closed in PHASES], STOP_NS,
-                    full=full, first=LEAKAGE.replace("{vdd}", str(vdd)) if full else "")
+                    full=full, monitors=arguments.monitors,
+                    first=LEAKAGE.replace("{vdd}", str(vdd)) if full else "")
     try:
         tables, log, cpu = spice.run_phases(folder, "pair.sp", deck,
                                             [name for name, _ in PHASES], STOP_NS)

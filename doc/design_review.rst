@@ -240,27 +240,35 @@ settle time, and come with later work.
        difference, a zero count or a lock could be numerical.
      - serious
      - One set of numerics for every bench that reads a ring frequency: 50 ps
-       maximum step, trtol 1, no device bypass, trapezoidal, KLU. Ring A alone
-       swept through its current moves 0.106 to 0.110 MHz for each 0.1% and
-       reads 0.03% below a 20 ps reference.
-     - numerics record (make numerics); pair, lock, pull and whole-circuit
-       benches on the same settings.
+       maximum step, trtol 1, no device bypass, trapezoidal, KLU. Ring A
+       alone, clock held low, moves 0.1064 to 0.1105 MHz for each 0.1% of
+       current (0.98 to 1.02 of the mean step, mean 0.2% from the 20 ps
+       reference's) and reads 0.031% below the reference; the pair's
+       frequencies agree with it within 0.042% and its unit differences
+       within 0.4% in the bench's window. With the clock running one step is
+       held near 112.0 MHz on both sets, the clock's pull (DR31).
+     - numerics record (make numerics, runs of 2026-12-23); pair, lock, pull
+       and whole-circuit benches on the same settings.
    * - DR26
      - CI cost 532 CPU minutes, beyond a two-core machine's 120 minutes.
      - serious
      - .ci/run prints the CPU minutes of each sign-off and of the whole run.
        Cuts taken: each pair phase from its own operating point with a
-       100 ns window (no load-loop waits), the whole-circuit run without the
-       bias wake that its operating point already holds, and the mismatch dies
-       of the whole-circuit bench on reduced arrays. The checked numerics cost
-       about seven times more a simulated microsecond than the former ones, so
-       the whole run is still far above the 140-minute mark: not met.
-     - CPU time record; the CPU line of .ci/run.
+       100 ns window (no load-loop waits), the ring monitors of the pair rig
+       as their loads, the whole-circuit run without the bias wake that its
+       operating point already holds, and the mismatch dies of the
+       whole-circuit bench on reduced arrays. The nine whole-circuit runs
+       of the specification alone cost more than the 140 CPU minutes on the
+       checked numerics, so the mark is not met (ci_cpu_budget pending).
+     - CPU time record; the CPU line of .ci/run; ci_cpu_budget pending.
    * - DR27
      - The lock row printed 0 or 0.5 and could not fail at 0.1%.
      - serious
      - lock_range_pct is the Adler estimate sqrt(free^2 - together^2) at the
-       CI point; the sweep is a make target.
+       CI point; the sweep is a make target. On the checked numerics the
+       estimate is 0.052% at the CI point of 0.5%, 0.065% at 0.2% and 0.090%
+       at 1% (signoff sim, 2026-12-23, extracted core), so the row is met; on
+       the former numerics it read 0.116%.
      - lock_range row; lock range record.
    * - DR28
      - The analog blocks draw 356 uW at tt, too much beside the sequencer.
@@ -283,8 +291,10 @@ settle time, and come with later work.
      - The sample clock pulls the rings toward its harmonics.
      - moderate
      - A pull bench sweeps ring A alone through the nearest harmonic with the
-       clock running; the record gives the pulled width.
-     - pull record (make pull).
+       clock running. The pulled width is 0.10% at tt and ff and 0.20% at ss,
+       above the 0.05% at which the kickback must be cut; the kickback is not
+       cut yet, and the ways open are listed in the pull record.
+     - pull record (make pull, runs of 2026-12-23); sample_clock_pull pending.
    * - DR32
      - The sequencer waits 400 ns after each change where the load loop needs
        450 to 1000 ns, and no bench starts from STR low.

@@ -42,16 +42,20 @@ The window together holds two free beats, so a beat at exactly half the free
 one completes one cycle in it and the count of whole cycles decides.
 
 For each point the bench prints the frequencies of both rings alone and
-together, the free difference, the difference together, their ratio and
-whether the point locked. The figure lock_range_pct is the largest imposed
-delta that locked among the points of the run, or 0 when none did. Beside it,
-lock_range_free_pct gives the free difference of that point and
-smallest_delta_pct the smallest delta held, since a range below the smallest
-point cannot be seen. CI holds the point at 0.5%, whose beat lasts about
-1.7 us at 120 MHz. The make target lock-sweep runs 1, 0.5, 0.2, 0.1 and
-0.05% at tt. The project row lock_range holds lock_range_pct at 0.1% or
-less at tt on the extracted core, which the bench simulates now that the
-core's layout key is set.
+together, the free difference, the difference together, their ratio, whether
+the point locked, and the Adler estimate of the lock range from that point.
+By Adler's law the beat of two coupled rings outside their lock range is the
+square root of the free difference squared minus the lock range squared, so
+one unlocked point gives the range as sqrt(free^2 - together^2); a locked
+point gives its whole free difference, a lower bound. The figure
+lock_range_pct is the largest estimate among the points of the run, so that
+the row can fail at its 0.1%. Beside it, largest_locked_pct gives the largest
+imposed delta that locked, and smallest_delta_pct the smallest delta held.
+CI holds the point at 0.5%, whose beat lasts about 1.7 us at 120 MHz. The
+make target lock-sweep runs 1, 0.5, 0.2, 0.1 and 0.05% at tt, to show which
+points lock beside the estimates. The project row lock_range holds
+lock_range_pct at 0.1% or less at tt on the extracted core. Every run is on
+the shared numerics (numerics record).
 
 2 Results
 ---------

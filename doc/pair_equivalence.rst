@@ -52,3 +52,71 @@ stands for the full arrays in the mismatch rows. An earlier run of both
 benches with device bypass on agreed only within 0.03% at ss and 0.12% at tt
 and ff, because bypass let two identical rings drift apart by up to 0.1%
 (design note on the noise of the pair bench).
+
+4 Ring monitors as their loads
+------------------------------
+
+The pair rig (``python/noriq/rig.py``), which the pair, numerics and pull
+benches share, holds each ring monitor as its load on the ring nodes
+(``noriq_monitor_load``, made from the monitor cell's netlist at run time):
+the input inverter on its ring node, the dummy inverter on the other ring's
+node and the clock inverters behind them are the cell's own ten devices, and
+the sixteen transmission-gate devices on each clock phase are lumped into one
+nfet and one pfet of the same size with m = 8 and their channels on the rails,
+an estimate two inverters away from the ring. The divider behind them toggles
+at the ring's rate on the rig's ideal supply and reaches no ring node. The
+lock bench keeps the whole monitors, because there the supply behind its rails
+carries their current pulses to both rings. The pair bench's ``--monitors``
+option (bench ``pair_monitors``) runs the rig with the whole monitors.
+
+Both, without mismatch, on the checked numerics (signoff sim, 2026-12-23,
+extracted core; tt with four other runs on the machine, ss and ff with eight
+to eleven):
+
+======  ======================================  ======================================  ==============  =========
+Corner  Loads: straight A, B; alone A, B (MHz)  Whole monitors (MHz)                    offset_pct (%)  CPU (s)
+======  ======================================  ======================================  ==============  =========
+tt      120.6393, 120.6453; 120.6412, 120.6462  120.6398, 120.6455; 120.6413, 120.6459  0.0041, 0.0038  39, 55
+ss      83.2158, 83.2146; 83.2058, 83.2065      83.2158, 83.2147; 83.2060, 83.2066      0.0008, 0.0008  46, 75
+ff      118.8583, 118.8595; 118.8475, 118.8561  118.8584, 118.8597; 118.8479, 118.8560  0.0073, 0.0069  55, 75
+======  ======================================  ======================================  ==============  =========
+
+offset_pct and CPU are given for the loads, then the whole monitors.
+
+Every frequency agrees within 0.0004%, the crossed frequencies likewise, the
+offsets within 0.0005% of the unit current, and step_asymmetry (0.0391,
+0.0129, 0.0610) and VMID (0.8972, 0.7848, 1.0086 V) are the same to the
+digits printed. The loads take 25 to 40% off a pair run.
+
+5 On the checked numerics
+-------------------------
+
+The reduced and full-array pair benches again, on the checked numerics (50 ps,
+trtol 1, no bypass; numerics record), each phase from its own operating point,
+both with the monitor loads of section 4, without mismatch (signoff sim pair
+and pair_full, 2026-12-23, extracted core; up to twelve runs on the machine).
+The largest difference is over the six frequencies of a run (straight, crossed
+and alone); the crossed frequencies equal the straight ones to the digits
+printed in both.
+
+======  =======================  ===================  ========  =======  ============
+Corner  Reduced: straight A, B;  Full (MHz)           Largest   Leakage  CPU reduced,
+        alone A, B (MHz)                              diff (%)  (%)      full (s)
+======  =======================  ===================  ========  =======  ============
+tt      120.6393, 120.6453;      120.6393, 120.6453;  0.0001    0.00015  39, 220
+        120.6412, 120.6462       120.6411, 120.6462
+ss      83.2158, 83.2146;        83.2158, 83.2146;    0.0000    0.00000  46, 223
+        83.2058, 83.2065         83.2058, 83.2065
+ff      118.8583, 118.8595;      118.8583, 118.8595;  0.0001    0.00705  55, 232
+        118.8475, 118.8561       118.8475, 118.8562
+======  =======================  ===================  ========  =======  ============
+
+The full arrays and the reduced ones agree within 0.0001% at every corner,
+far inside the 0.02%, and the off units' leakage stays below 0.01% of the unit
+current, inside the 0.05%. A full-array run costs four to five times a
+reduced one.
+
+6 Whole circuit
+---------------
+
+WHOLECIRCUIT

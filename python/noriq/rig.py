@@ -25,8 +25,10 @@ DECK = """* Noriq VCO pair rig, {title}
 
 .include {header}
 .include {netlist}
-.include {root}/spice/noriq_sampler.spice
 .include {arrays_include}
+
+* sampler, the ring monitors as their loads on the ring nodes
+{sampler}
 
 * supply and reference, 10 uA from 1 Mohm
 VDD  VDD  0 {{vdd}}
@@ -55,7 +57,7 @@ VCLK CLKD 0 {clock}
 RCLK CLKD CLK 500
 XS CLK VMID PA0 PA1 PA2 PA3 PA4 PB0 PB1 PB2 PB3 PB4
 + QA0 QA1 QA2 QA3 QA4 QB0 QB1 QB2 QB3 QB4
-+ MA0 MA1 MA2 MA3 MB0 MB1 MB2 MB3 VDD 0 noriq_sampler
++ MA0 MA1 MA2 MA3 MB0 MB1 MB2 MB3 VDD 0 {sampler_name}
 
 * flip-flop inputs of the sequencer, about 2 fF each
 {flop_loads}
@@ -83,11 +85,12 @@ def phase_commands(vdd, closed, iref_scale=1.0):
 
 
 def deck(title, header, netlist, root, vdd, phases, stop_ns, full=False,
-         clock=True, saved=None, first="", settings=None, skew_pct=None):
+         clock=True, saved=None, first="", settings=None, skew_pct=None, monitors=False):
     """A deck that runs each phase as its own transient from its own operating point.
 
     phases is a list of (name, closed switches, reference scale); each phase
-    writes table_<name>.txt with the saved vectors.
+    writes table_<name>.txt with the saved vectors. monitors: the sampler with
+    its whole ring monitors, else with their loads (monitor_load).
     """
     include = root / ("spice/noriq_array.spice" if full else "benches/array_load.inc")
     switches = "\n".join(f"VS{s.upper()} DS{s.upper()} 0 0\nRS{s.upper()} DS{s.upper()} S{s.upper()} 1k"
@@ -109,8 +112,13 @@ def deck(title, header, netlist, root, vdd, phases, stop_ns, full=False,
         array_lines = (skewed_array_load(root, netlist, skew_pct) + "\n"
                        + array_lines.replace("SELX noriq_array_load\nXAB", "SELX noriq_array_load_skewed\nXAB"))
     control = numerics.control(saved, "\n".join(runs), first=first, settings=settings)
+    if monitors:
+        sampler, sampler_name = f".include {root}/spice/noriq_sampler.spice", "noriq_sampler"
+    else:
+        sampler, sampler_name = sampler_with_loads(root, netlist), "noriq_sampler_loads"
     return DECK.format(title=title, header=header, netlist=netlist, root=root,
-                       arrays_include=include, iref=IREF_UA, arrays=array_lines,
+                       sampler=sampler, sampler_name=sampler_name, arrays_include=include,
+                       iref=IREF_UA, arrays=array_lines,
                        switches=switches, release=RELEASE_NS, rise=RELEASE_NS + 1,
                        clock=(CLOCK_RUNNING if clock else CLOCK_LOW).format(vdd="{vdd}"),
                        flop_loads=flops, control=control)
@@ -151,3 +159,57 @@ def skewed_array_load(root, netlist, delta):
     load = re.sub(r"\bnoriq_array_load\b", "noriq_array_load_skewed", load)
     load = re.sub(r"\bnoriq_unit\b", "noriq_unit_skewed", load)
     return skewed_unit(Path(netlist), delta) + "\n" + load
+
+
+# A ring monitor loads its ring node through its input inverter and the other
+# ring's node through its dummy; the divider behind them toggles at the ring's
+# rate on an ideal supply and reaches no ring node. So the rig keeps each
+# monitor's five inverter pairs, the cell's own devices, and lumps the sixteen
+# transmission-gate devices on each clock phase into one nfet and one pfet of
+# the same size, m = 8 each, their channels on the rails: an estimate of the
+# clock phases' load, two inverters away from the ring. The divider is about a
+# third of the rig's devices (CPU time record); the pair equivalence record
+# compares the rig with whole monitors.
+FRONT_NETS = ("INB", "CKP", "CKN", "DB", "DC")
+LOAD = """XL{phase}N VSS {phase} VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 m=8 mult=8
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL{phase}P VDD {phase} VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 m=8 mult=8
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42"""
+
+
+def monitor_load(netlist):
+    """The ring monitor's inverters from netlist, as subcircuit noriq_monitor_load."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    found = re.findall(r"^\.subckt\s+noriq_monitor\s.*?^\.ends\b[^\n]*", text,
+                       re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} definitions of noriq_monitor in {netlist}")
+    lines = found[0].splitlines()
+    ports = lines[0].split()[2:]
+    if [p.upper() for p in ports] != ["IN", "DUMMY", "M0", "M1", "M2", "M3", "VDD", "VSS"]:
+        raise ValueError(f"noriq_monitor has ports {' '.join(ports)}")
+    devices = [line for line in lines if line[:1].upper() == "X"]
+    kept = [line for line in devices if line.split()[1].upper() in FRONT_NETS]
+    gates = [line for line in devices if line not in kept
+             and line.split()[2].upper() in ("CKP", "CKN")]
+    if len(kept) != 10 or len(gates) != 32:
+        raise ValueError(f"noriq_monitor has {len(kept)} inverter devices and "
+                         f"{len(gates)} clock-phase gates, not 10 and 32")
+    outputs = [f"R{port} {port} VSS 1meg" for port in ports[2:6]]   # the divider's outputs, held low
+    loads = [LOAD.format(phase=phase) for phase in ("CKP", "CKN")]
+    return "\n".join([f".subckt noriq_monitor_load {' '.join(ports)}"] + kept + loads
+                      + outputs + [".ends noriq_monitor_load"])
+
+
+def sampler_with_loads(root, netlist):
+    """The sampler cell with its two monitors as noriq_monitor_load."""
+    text = (Path(root) / "spice/noriq_sampler.spice").read_text()
+    text, renamed = re.subn(r"^(\.subckt\s+)noriq_sampler\b", r"\1noriq_sampler_loads", text,
+                            flags=re.MULTILINE | re.IGNORECASE)
+    text = re.sub(r"^(\.ends\s+)noriq_sampler\b", r"\1noriq_sampler_loads", text,
+                  flags=re.MULTILINE | re.IGNORECASE)
+    text, swapped = re.subn(r"\bnoriq_monitor\s*$", "noriq_monitor_load", text,
+                            flags=re.MULTILINE | re.IGNORECASE)
+    if renamed != 1 or swapped != 2:
+        raise ValueError("noriq_sampler.spice no longer holds one sampler with two monitors")
+    return monitor_load(netlist) + "\n" + text

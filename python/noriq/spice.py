@@ -2,14 +2,29 @@
 # spice.py  Batch ngspice runs of the command benches
 # ----------------------------------------------------------------------------
 
+import os
 import re
-import resource
 import subprocess
 
 from . import numerics, waves
 
 # d_cosim prints an error and still exits 0 when it cannot load the design.
 FAILED = re.compile(r"Unable to open|^\s*Error", re.MULTILINE)
+
+
+def _ngspice(folder, name, log_name):
+    """ngspice -b name in folder; its log, exit status and own CPU seconds.
+
+    The CPU time is that of this one process (wait4), so runs made side by
+    side in threads each get their own.
+    """
+    with open(folder / log_name, "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", name], cwd=folder,
+                                   stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    text = (folder / log_name).read_text(errors="replace")
+    return text, process.returncode, usage.ru_utime + usage.ru_stime
 
 
 class RunError(RuntimeError):
@@ -29,15 +44,9 @@ def run(folder, name, deck, stop_ns):
     (folder / "table.txt").unlink(missing_ok=True)
     log_name = path.with_suffix(".log").name
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", name], cwd=folder,
-                            capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = result.stdout + result.stderr
-    (folder / log_name).write_text(log)
-    if result.returncode != 0 or FAILED.search(log):
+    log, returncode, cpu = _ngspice(folder, name, log_name)
+    if returncode != 0 or FAILED.search(log):
         raise RunError(f"ngspice failed, see {log_name}")
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
     try:
         table = waves.read_table(folder / "table.txt")
@@ -60,15 +69,9 @@ def run_phases(folder, name, deck, phases, stop_ns):
         (folder / f"table_{phase}.txt").unlink(missing_ok=True)
     log_name = path.with_suffix(".log").name
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", name], cwd=folder,
-                            capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = result.stdout + result.stderr
-    (folder / log_name).write_text(log)
-    if result.returncode != 0 or FAILED.search(log):
+    log, returncode, cpu = _ngspice(folder, name, log_name)
+    if returncode != 0 or FAILED.search(log):
         raise RunError(f"ngspice failed, see {folder / log_name}")
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
     tables = {}
     for phase in phases:

@@ -1,0 +1,114 @@
+CPU time record
+===============
+
+Architecture section 5.6 budgets the whole .ci/run at 180 CPU minutes, of
+which the transistor benches may now take 140, so that a two-core machine
+ends within 120 minutes. .ci/run prints the CPU minutes of each ``signoff
+run`` and of the whole run from its own rusage. This record gives what the
+benches cost on the checked numerics (numerics record), where the time goes,
+and what the cuts took off. The 140-minute mark is not met.
+
+1 Cuts taken
+------------
+
+- Pair rig: the two ring monitors are held as their loads on the ring nodes
+  (their inverters, the cell's own devices, with the divider's clock-phase
+  gates lumped), since the divider toggles on the rig's ideal supply and
+  reaches no ring node. The frequencies agree with the whole monitors within
+  0.0004% at every corner (pair equivalence record), and a pair run costs 25
+  to 40% less. The lock bench keeps the whole monitors, whose current pulses
+  its supply rails carry.
+- Pair bench: each phase (straight, crossed, A alone, B alone) is its own
+  transient from its own operating point, with RUN low at the operating point,
+  so the load loops start settled and no phase waits for them. The former
+  bench simulated 4212 ns, of which 1200 ns were measured; each phase now runs
+  170 ns (release at 5 ns, window from 55 to 155 ns). The netlist is read once.
+- Whole-circuit bench: the co-simulated sequencer waits four samples for the
+  bias instead of the product's 64, because the run starts from an operating
+  point at which the bias has settled; the startup bench judges the bias's own
+  settling from a supply ramp (1.02 to 1.34 us at the three corners, CI run of
+  2026-12-23 on e920897). This takes 3.0 us off each run of about 9 us.
+- Whole-circuit mismatch dies: the six runs with mismatch hold the selected
+  unit of each array with the other 127 as their lumped load; the three
+  nominal runs keep both full arrays (pair equivalence record, whole-circuit
+  part).
+- Order: the whole-circuit runs start first, then the lock bench's single run
+  of about 10 us, and the short runs fill the cores beside them.
+
+2 What a run costs
+------------------
+
+CPU seconds of single runs on the checked numerics (50 ps, trtol 1, no
+bypass), without mismatch, from the signoff sim runs of 2026-12-23 named in
+the pair equivalence and numerics records. The machine has eight cores; the
+number of other simulations beside each run is given, because shared caches
+inflate a run's CPU time.
+
+==================================================  ============  ==========
+Run                                                 CPU (s)       Beside it
+==================================================  ============  ==========
+pair, tt (monitor loads)                            39            4
+pair, ss and ff (monitor loads)                     46, 55        8 to 11
+pair with whole monitors, tt, ss, ff                55, 75, 75    4 to 11
+pair with full arrays, tt, ss, ff                   220 to 232    9 to 11
+whole circuit, tt, reduced arrays                   935           1 to 10
+whole circuit, tt, full arrays                      2852          1 to 12
+lock, point at 1% (probe and three simulations)     523           6 to 12
+==================================================  ============  ==========
+
+From these runs, one CI run on the checked numerics costs about 380 CPU
+minutes: the three nominal whole-circuit runs about 140, the six on reduced
+arrays about 100, the 123 pair runs and the three of the layout fault about
+115, the lock point about 15 and the rest a few. The whole-circuit bench alone
+is above the 140-minute mark. The CI run's own figures are in section 5.
+
+3 Where the time goes
+---------------------
+
+Ring A alone on the pair rig with whole monitors, clock held low, 400 ns,
+50 ps (scratch runs of 2026-12-23, three side by side), CPU seconds with the
+netlist expansion:
+
+========================================  ===========
+Rig                                       CPU (s)
+========================================  ===========
+whole rig                                 100.4
+without the two ring monitors             74.8
+without the sampler (SAFF and monitors)   29.6
+========================================  ===========
+
+Without device bypass each transistor is evaluated at every Newton iteration
+(5 to 6 an accepted point at trtol 1), so a run's cost follows its device
+count and its simulated time; bypass is not open, since it moves the ring
+frequency by 0.15 to 0.36% (numerics record). Of the pair rig's devices the
+ten SAFF are now over half. The whole-circuit run holds the sequencer in
+co-simulation, both full arrays in its nominal runs, the whole monitors and
+about 6 us of simulated time for its 100 counted samples.
+
+4 Assessment
+------------
+
+The 140 CPU minutes of architecture section 5.6 are not met, and cannot be
+with the specification's rows as they stand on these numerics. The
+specification has the whole circuit run its 100 samples at every corner, with
+two mismatch dies and the nominal die at each, and the nominal die keeps both
+full arrays: nine runs of about 6 us of simulated time. At the 50 ps step that
+the numerics record allows, the full-array run takes 123,088 accepted points
+(the step bounds it: 6 us over 50 ps is 120,000), 3.4 Newton iterations each,
+and 72% of its time goes to loading its 10,713 equations' devices (full-array
+run at tt, ngspice rusage); the reduced-array run takes the same points at a
+third of the load. Neither a coarser step nor device bypass is open (numerics
+record: 100 ps reads 0.14% low, bypass 0.15 to 0.36% off).
+
+The levers left, none of them taken here: fewer devices in the whole-circuit
+run's ring monitors and sampler for the mismatch dies, if an equivalence
+record shows them alike (as the pair rig's monitor loads do); a 70 ps step,
+which read 0.058% from the reference in the search but whose sweep has not
+been run; and a shorter wait before the count, which the settle bench of the
+next round is to set and may lengthen instead. ci_cpu_budget stays on the
+pending list with the CI run's figure.
+
+5 The CI run
+------------
+
+CIRUN
