@@ -28,6 +28,8 @@ RING_B    = [f"xdut.pb{i}" for i in range(5)]
 MONITOR_A = [f"ma{i}" for i in range(4)]
 MONITOR_B = [f"mb{i}" for i in range(4)]
 COUNT     = [f"cnt{i}" for i in range(16)]
+SAMPLED_A = [f"qa{i}" for i in range(5)]
+SAMPLED_B = [f"qb{i}" for i in range(5)]
 CLOCK     = "xdut.xs.clks"
 
 DECK = """* Noriq whole circuit, sequencer in co-simulation
@@ -100,8 +102,10 @@ def main():
 
     loads = "\n".join(f"XL{name.upper()} {name.upper()} L{name.upper()} VDD VSS noriq_bridge_buf"
                       for name in MONITOR_A + MONITOR_B)
+    # The SAFF outputs are kept so that a misread phase code can be found.
     saved = " ".join(["v(clk)", f"v({CLOCK})", "v(run)", "i(vsense)"]
-                     + [f"v({n})" for n in RING_A + RING_B + MONITOR_A + MONITOR_B + COUNT])
+                     + [f"v({n})" for n in RING_A + RING_B + MONITOR_A + MONITOR_B + COUNT
+                        + SAMPLED_A + SAMPLED_B])
     # Without mismatch both full arrays; a mismatch die holds the selected unit
     # with the other 127 as their load (pair equivalence record).
     mismatch = re.search(r"^\.param\s+MC_MM_SWITCH\s*=\s*1\b", Path(header).read_text(),

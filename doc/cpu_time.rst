@@ -32,8 +32,6 @@ and what the cuts took off. The 140-minute mark is not met.
   unit of each array with the other 127 as their lumped load; the three
   nominal runs keep both full arrays (pair equivalence record, whole-circuit
   part).
-- Order: the whole-circuit runs start first, then the lock bench's single run
-  of about 10 us, and the short runs fill the cores beside them.
 
 2 What a run costs
 ------------------

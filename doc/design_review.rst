@@ -266,9 +266,10 @@ settle time, and come with later work.
      - serious
      - lock_range_pct is the Adler estimate sqrt(free^2 - together^2) at the
        CI point; the sweep is a make target. On the checked numerics the
-       estimate is 0.052% at the CI point of 0.5%, 0.065% at 0.2% and 0.090%
-       at 1% (signoff sim, 2026-12-23, extracted core), so the row is met; on
-       the former numerics it read 0.116%.
+       estimate is 0.052% at the CI point of 0.5%, and 0.074%, 0.065% and
+       0.090% at 0.1, 0.2 and 1% (signoff sim, 2026-12-23, extracted core);
+       no point locks, the 0.1% point is pulled to 0.67 of its free beat, and
+       the row is met. On the former numerics it read 0.116%.
      - lock_range row; lock range record.
    * - DR28
      - The analog blocks draw 356 uW at tt, too much beside the sequencer.
@@ -301,6 +302,14 @@ settle time, and come with later work.
      - moderate
      - Comes with the settle bench; not built here.
      - not built yet.
+
+Found in the sign-off of this round: on one whole-circuit die at ss (die 2,
+CI run of 2026-12-23 on 6a8dbef) the count locked onto the alias of its step
+after a misread phase code and ended 279 LSB from the rings' beat. The step
+tracking of DR6 took each step as the next prediction, which holds a
+misreading into the next unwrap; the prediction is now the mean of the run's
+steps, and the sequencer's bench misreads one sample in eleven (failure note
+on the count locked onto the alias of its step). With it the same die counts 64 against a beat of 63.
 
 4 Cases on the plan
 ===================

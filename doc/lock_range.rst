@@ -60,6 +60,50 @@ the shared numerics (numerics record).
 2 Results
 ---------
 
+2.1 On the checked numerics
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+All runs below are on the extracted core at tt without mismatch, on the
+checked numerics (50 ps, trtol 1, no bypass; numerics record), through
+signoff sim on 2026-12-23, each point its own run of the lock bench beside up
+to eleven other simulations on the machine. CPU is that of the whole run,
+probe included.
+
+=========  =============  =============  ========  ========  ======  =====  ======  ======  =======
+Delta (%)  A alone,       A, B together  Free (%)  Together  Ratio   Adler  Locked  Window  CPU (s)
+           B alone (MHz)  (MHz)                    (%)               (%)            (us)
+=========  =============  =============  ========  ========  ======  =====  ======  ======  =======
+1          122.2068,      122.2458,      1.0517    1.0479    0.9963  0.090  no      1.60    523
+           120.9282       120.9744
+0.5        121.5877,      121.6183,      0.5271    0.5245    0.9951  0.052  no      3.15    873
+           120.9485       120.9854
+0.2        121.2151,      121.2381,      0.2051    0.1944    0.9477  0.065  no      8.10    2155
+           120.9667       121.0077
+0.1        121.0915,      121.1060,      0.0995    0.0670    0.6727  0.074  no      16.65   3978
+           120.9711       121.0366
+=========  =============  =============  ========  ========  ======  =====  ======  ======  =======
+
+No point locks by the bench's test (a beat together below half the free
+one). The point at 0.1% is pulled to 0.67 of its free beat, and its estimate,
+0.074%, is the best conditioned of the four, since the difference together
+falls 0.033% short of the free one rather than the 0.003 to 0.011% of the
+larger points. The point at 0.05% was not run: its windows would hold about
+70 us, some 8000 CPU seconds.
+
+To find the coupling path the CI point was run again with the supply rails
+taken out and with the sample clock held low (make lock-paths):
+
+=====================================  ========  ============  ======  =========  =======
+Run at 0.5%                            Free (%)  Together (%)  Ratio   Adler (%)  CPU (s)
+=====================================  ========  ============  ======  =========  =======
+as in CI (5 ohm rails, clock running)  0.5271    0.5245        0.9951  0.052      873
+rails taken out (1 mohm)               0.5248    0.5191        0.9893  0.077      895
+sample clock held low                  0.5196    0.5156        0.9921  0.065      894
+=====================================  ========  ============  ======  =========  =======
+
+2.2 On the former numerics
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
 On the extracted core with the resized stage, the CI point at 0.5% ran the
 rings 0.523% apart alone and 0.510% together, a ratio of 0.976, so they did
 not lock (lock bench, tt, extracted, 2026-12-23, 282 CPU s). A sweep on that
@@ -100,6 +144,22 @@ Delta (%)  A alone       B alone       Free (%)  Together  Ratio  Locked  Window
 
 3 Assessment
 ------------
+
+On the checked numerics the CI point gives 0.052%, and the points at 0.1%,
+0.2% and 1% give 0.074%, 0.065% and 0.090%, all below the row's 0.1%, so the
+row is met on the extracted core at tt; on the former numerics the same point
+read 0.116%. None of these points locks. The estimates are near the method's
+own floor: at a free difference f an error e in the difference together gives
+an estimate of about sqrt(2 f e), so the 0.003% by which the difference
+together falls short of the free one at 0.5% is all that the 0.052% rests on,
+and a window's reading moves by that much as the clock pulls the rings. Taking
+out the rails (0.077%) or holding the clock low (0.065%) does not lower the
+estimate, so neither the shared supply nor the sample clock shows as a
+coupling path above that floor; the point closest to a lock range, 0.1%, is
+the one that tells most: it gives 0.074%, so the rings lock below about
+0.07% of difference, inside the row's 0.1% by about a quarter.
+
+The text below is the assessment of the former runs.
 
 On the schematic the rings lock at 0.05% and not at 0.1%, so lock_range_pct
 is 0.05 and meets the row's 0.1%. The point at 0.1% is already pulled to 80%

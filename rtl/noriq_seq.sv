@@ -102,15 +102,42 @@ module noriq_seq #(
     else                   wrap_step = x + 7'sd20;
   endfunction
 
+  // Each sample's step is the change of the difference, unwrapped about a
+  // predicted step: the mean of the run's steps, kept with three fractional
+  // bits. The first step moves it all the way, the second by half its
+  // difference from the mean, the third and fourth by a quarter and every
+  // later step by an eighth, so that a beat of up to 4.5 steps a sample of
+  // either sign is taken up in a few samples and one misread phase code (a
+  // SAFF decision or a kickback glitch) then moves the prediction by a
+  // fraction of a step. A prediction set to the last step takes each
+  // misreading into the next unwrap and, from one step of misreading beside a
+  // bubble, can lock onto the alias ten steps away for good.
+  // The prediction holds -16 to 15 steps; a pair whose step per sample leaves
+  // that is far outside the unambiguous range, so the wrap is harmless.
+  localparam int Acquire = 4;
+
   logic        [3:0] d_prev;
+  logic signed [7:0] s_mean;      // predicted step, three fractional bits
+  logic        [2:0] acquired;    // steps taken into the mean, up to Acquire
   logic signed [4:0] s_prev;
   logic signed [6:0] step_error;
   logic signed [6:0] step;
+  logic signed [9:0] s_moved;
+  logic signed [7:0] s_next;
 
-  // The tracked step is kept in five bits. A pair whose step per sample leaves
-  // -16 to 15 is far outside the unambiguous range, so the wrap is harmless.
+  logic signed [9:0] s_wide;
+  logic signed [9:0] s_step;
+
+  assign s_wide     = {{2{s_mean[7]}}, s_mean};
+  assign s_step     = {step, 3'b000};                          // step, three fractional bits
+  assign s_prev     = 5'((s_wide + 10'sd4) >>> 3);             // rounded
   assign step_error = $signed({3'b000, diff}) - $signed({3'b000, d_prev}) - s_prev;
   assign step       = s_prev + wrap_step(step_error);
+  assign s_moved    = (acquired == 3'd0) ? s_step :
+                      (acquired == 3'd1) ? s_wide + ((s_step - s_wide) >>> 1) :
+                      (acquired <  3'(Acquire)) ? s_wide + ((s_step - s_wide) >>> 2) :
+                                           s_wide + ((s_step - s_wide) >>> 3);
+  assign s_next     = s_moved[7:0];
 
   // ---------------------------------------------------------------------------
   // Pair stepping and count
@@ -130,7 +157,8 @@ module noriq_seq #(
       free_run <= 1'b0;
       count    <= '0;
       d_prev   <= '0;
-      s_prev   <= '0;
+      s_mean   <= '0;
+      acquired <= '0;
       sample   <= 1'b0;
     end else begin
       sample <= run;
@@ -147,15 +175,18 @@ module noriq_seq #(
         if (timer == 8'(SettleSamples - 1)) begin
           run    <= 1'b1;
           timer  <= '0;
-          count  <= '0;
-          d_prev <= '0;
-          s_prev <= '0;
+          count    <= '0;
+          d_prev   <= '0;
+          s_mean   <= '0;
+          acquired <= '0;
         end
 
       end else begin
         count  <= count + 16'(step);
         d_prev <= diff;
-        s_prev <= step[4:0];
+        s_mean <= s_next;
+        if (acquired < 3'(Acquire))
+          acquired <= acquired + 3'd1;
 
         if (!free_run) begin
           timer <= timer + 8'd1;

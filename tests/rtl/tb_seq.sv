@@ -75,8 +75,10 @@ module tb_seq;
   real rate       = 0.0;
   real run_start  = 0.0;
   bit  bubbles    = 1'b0;
+  bit  misreads   = 1'b0;
   int  expected   = 0;
   bit  bubbled    = 1'b0;
+  bit  misread    = 1'b0;
   int  ring_index = 0;
 
   // the arrays feed their own rings, and only while a pair is selected
@@ -102,15 +104,23 @@ module tb_seq;
       qb      <= ring_code(phase_b);
       ring_index++;
 
-      // A bubble reads the last node late and the next node early.
-      bubbled = bubbles && (ring_index % 7 == 3);
+      // A bubble reads the last node late and the next node early. A misread
+      // sample reads ring A two steps late, as wrong decisions of the node
+      // that is crossing and of the one before it would.
+      // A misread and a bubble in adjacent samples add up to the edge of the
+      // unwrap range, which no prediction can hold, so they are kept apart.
+      misread = misreads && (ring_index % 11 == 5);
+      bubbled = bubbles && (ring_index % 7 == 3) && !(misreads && (ring_index % 11 == 6));
       if (bubbled)
         qa <= ring_code(phase_a - 1) ^ ring_code(phase_a) ^ ring_code(phase_a + 1);
+      else if (misread)
+        qa <= ring_code(phase_a - 2);
       else
         qa <= ring_code(phase_a);
     end else begin
       expected = 0;
       bubbled  = 1'b0;
+      misread  = 1'b0;
       qa      <= ring_code(0);
       qb      <= ring_code(0);
     end
@@ -150,6 +160,10 @@ module tb_seq;
     if (bubbled) begin
       if (count - expected > 1 || expected - count > 1)
         fail($sformatf("pair %0d update %0d: count %0d after bubble, expected %0d",
+                       pair, update, count, expected));
+    end else if (misread) begin
+      if (count - expected > 2 || expected - count > 2)
+        fail($sformatf("pair %0d update %0d: count %0d after misread, expected %0d",
                        pair, update, count, expected));
     end else if (count != 16'(expected)) begin
       fail($sformatf("pair %0d update %0d: count %0d, expected %0d",
@@ -264,7 +278,9 @@ module tb_seq;
     window(1, -4.4, 1'b0);
     window(2, 0.3, 1'b0);
     window(3, 0.0, 1'b0);
+    misreads = 1'b1;                // on a slow beat, as on the whole-circuit dies
     window(4, 1.7, 1'b1);
+    misreads = 1'b0;
     rate = -2.6;
     repeat (100) falling_edge();
     #10;
@@ -276,8 +292,14 @@ module tb_seq;
 
     // whole key sequence, then free run on the last pair
     start(30.0);
-    for (int pair = 0; pair < Pairs; pair++)
+    // Misreads on beats within 3.2 steps a sample: beside the edge of the
+    // unwrap range (4.4) the two steps of a misread and the quantisation of
+    // the step push it past the edge, as they would in the circuit.
+    for (int pair = 0; pair < Pairs; pair++) begin
+      misreads = (pair % 5 == 2) && (pair % 7 != 1) && (pair % 7 != 5);
       window(pair, pair_rate(pair), pair % 6 == 5);
+    end
+    misreads = 1'b0;
     bubbles = 1'b0;
     for (int update = WindowSamples + 1; update <= WindowSamples + FreeSamples; update++) begin
       falling_edge();

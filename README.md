@@ -43,7 +43,7 @@ The table below lists the figures of the CI run of 2026-12-23 on commit e920897 
 | startup | startup.settle_us | at most 10 us | 1.17 | 1.34 | 1.02 | met |
 | model, logic and flow rows, power goal | | | | | | not built, pending |
 
-On the checked numerics without mismatch (signoff sim, 2026-12-23, extracted core): the pair bench gave 120.64 and 120.65 MHz at tt, 83.22 and 83.21 MHz at ss and 118.86 MHz at ff, offset_pct 0.0041, 0.0008 and 0.0073%, step_asymmetry 0.039, 0.013 and 0.061; the whole circuit at tt counted 0 against a beat of 0 over 103 samples at 355.9 uW; the lock bench's point of 0.5% ran the rings 0.527% apart alone and 0.525% together, an Adler estimate of 0.052% (met), with 0.065% at 0.2% and 0.090% at 1%. The pull of the sample clock on a free ring is 0.10 to 0.20% wide (pull record, pending). In the stopped CI of 16ff301 the first 18 pair dies at tt gave freq_diff_pct from -2.09 to 2.71% and ring_offset_pct from -1.25 to 3.34%.
+On the checked numerics without mismatch (signoff sim, 2026-12-23, extracted core): the pair bench gave 120.64 and 120.65 MHz at tt, 83.22 and 83.21 MHz at ss and 118.86 MHz at ff, offset_pct 0.0041, 0.0008 and 0.0073%, step_asymmetry 0.039, 0.013 and 0.061; the whole circuit at tt counted 0 against a beat of 0 over 103 samples at 355.9 uW; the lock bench's point of 0.5% ran the rings 0.527% apart alone and 0.525% together, an Adler estimate of 0.052% (met), with 0.074%, 0.065% and 0.090% at 0.1, 0.2 and 1% (lock range record). The pull of the sample clock on a free ring is 0.10 to 0.20% wide (pull record, pending). In the stopped CI of 16ff301 the first 18 pair dies at tt gave freq_diff_pct from -2.09 to 2.71% and ring_offset_pct from -1.25 to 3.34%.
 
 No bench runs with device bypass: at the checked step it moves a ring by 0.15 to 0.36% (numerics record). The pair rig holds the ring monitors as their loads on the ring nodes, which agree with the whole monitors within 0.0004% (pair bench equivalence record). The corner-crossing record, the pair bench equivalence record and the CPU time record in doc/ list further runs outside CI.
 
