@@ -259,7 +259,8 @@ settle time, and come with later work.
        operating point already holds, and the mismatch dies of the
        whole-circuit bench on reduced arrays. The nine whole-circuit runs
        of the specification alone cost more than the 140 CPU minutes on the
-       checked numerics, so the mark is not met (ci_cpu_budget pending).
+       checked numerics, so the mark is not met: the CI run of 2026-12-24
+       on 00fe201 cost 441 CPU minutes (ci_cpu_budget pending).
      - CPU time record; the CPU line of .ci/run; ci_cpu_budget pending.
    * - DR27
      - The lock row printed 0 or 0.5 and could not fail at 0.1%.

@@ -119,4 +119,21 @@ reduced one.
 6 Whole circuit
 ---------------
 
-WHOLECIRCUIT
+The whole-circuit bench holds both full arrays in its nominal run at each
+corner and the reduced arrays on its mismatch dies. The nominal run on the
+reduced arrays (make top-equivalence, signoff sim with NORIQ_TOP_ARRAYS set to
+reduced, 2026-12-23) against the full-array nominal runs (signoff sim at tt
+on 2026-12-23, and the CI run of 2026-12-24 on 00fe201):
+
+======  ====================  =======  =================  =============================
+Corner  Reduced: count, beat  CPU (s)  Full: count, beat  CPU (s)
+======  ====================  =======  =================  =============================
+tt      0, 0                  935      0, 0               2852 (signoff sim), 3074 (CI)
+ss      0, 0                  1155     0, 0               2881 (CI)
+ff      0, 0                  1188     0, 0               2492 (CI)
+======  ====================  =======  =================  =============================
+
+Each run counted 103 samples; CPU with up to twelve runs on the machine.
+
+The count and the rings' beat agree within 1 LSB at every corner, as the
+record must show for the mismatch dies to hold the reduced arrays.

@@ -20,32 +20,32 @@ The analog blocks left of the sequencer are transistor level (SKY130, ngspice). 
 
 ## 2 Results
 
-The table below lists the figures of the CI run of 2026-12-23 on commit e920897 (`signoff run`), made on the former numerics: a 200 ps maximum step with trtol 7 and without device bypass in the pair and lock benches, and 200 ps with trtol 1 and bypass in the whole-circuit bench. Every bench that reads a ring frequency now runs on one checked set (50 ps, trtol 1, no bypass; numerics record); the figures of the runs made on it so far follow the table. The VCO pair core is simulated as its extraction (capacitance only) in every bench that holds it; every other block is schematic (junction areas and estimated wire loads). The model rows are not built yet. Mismatch rows use the fixed seeds of 40 dies.
+The table below lists the figures of the CI run of 2026-12-24 on commit 00fe201 (`signoff run`), on the one checked set of transient numerics that every bench reading a ring frequency shares (50 ps maximum step, trtol 1, no device bypass, trapezoidal, KLU; numerics record). The VCO pair core is simulated as its extraction (capacitance only) in every bench that holds it; every other block is schematic (junction areas and estimated wire loads). The whole-circuit runs without mismatch hold both full arrays; the mismatch dies of the whole circuit and the pair bench hold the selected units with the other 127 as their lumped load, and the pair rig holds the ring monitors as their loads on the ring nodes (pair bench equivalence record). Mismatch rows use the fixed seeds of 40 dies for the pair bench and of two dies for the whole circuit. The model rows are not built yet.
 
 | Row | Figure | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| function_tt | top.count_error_lsb, seeds 1 and 2 | at most 2 LSB | 1, 1 | | | met |
-| function_corners | top.count_error_lsb, seeds 1 and 2 | at most 2 LSB | 1, 1 | 1, 1 | 0, 1 | met |
-| (count on the same dies) | top.count | | -68, 76 | -44, 84 | -91, 27 | |
+| function_tt | top.count_error_lsb, seeds 1 and 2 | at most 2 LSB | 1, 0 |  |  | met |
+| function_corners | top.count_error_lsb, seeds 1 and 2 | at most 2 LSB | 1, 0 | 1, 1 | 0, 0 | met |
+| (count and beat on the same dies) | top.count / top.beat |  | -99 / -98; 48 / 48 | -4 / -3; 64 / 63 | -150 / -150; -1 / -1 |  |
 | function_samples | top.samples | at least 100 | 103 | 103 | 103 | met |
-| zero_count | top.count_abs, no mismatch | at most 1 LSB | 1 | 1 | 1 | met |
-| analog_power | top.analog_power_uw | at most 400 uW | 356.4 | | | met |
-| unit_pair_sigma | pair.freq_diff_pct, sigma of 40 dies | at least 1% | 1.37 | 1.60 | 1.33 | met |
-| unit_pair_sigma_max (project) | pair.freq_diff_pct, sigma of 40 dies | at most 2.4% | 1.37 | 1.60 | 1.33 | met |
-| vco_offset_sigma_max (project) | pair.ring_offset_pct, sigma of 40 dies | at most 1.2% | 0.97 | 1.51 | 1.08 | missed at ss, pending |
-| step_asymmetry (project) | pair.step_asymmetry, no mismatch | at most 0.1 | 0.040 | 0.013 | 0.059 | met |
-| ring_frequency_min, _max (project) | pair.ring_mhz_min, _max | 80 to 125 MHz | 120.04 | 83.40 to 83.41 | 118.27 to 118.30 | met |
-| systematic_offset | pair.offset_pct, no mismatch | at most 0.05% | 0.001 | 0.003 | 0.004 | met |
-| lock_range (project) | lock.lock_range_pct, Adler estimate at one imposed point of 0.5% | at most 0.1% | 0.116 (0.523% apart alone, 0.510% together; former numerics) | | | missed on the former numerics; 0.052 on the checked ones (below the table) |
-| headroom | headroom.margin_mv | at least 50 mV | | 135.2 | | met |
+| zero_count | top.count_abs, no mismatch (full arrays) | at most 1 LSB | 0 | 0 | 0 | met |
+| analog_power | top.analog_power_uw | at most 400 uW | 355.9 |  |  | met |
+| unit_pair_sigma | pair.freq_diff_pct, sigma of 40 dies | at least 1% | 1.35 | 1.58 | 1.31 | met |
+| unit_pair_sigma_max (project) | pair.freq_diff_pct, sigma of 40 dies | at most 2.4% | 1.35 | 1.58 | 1.31 | met |
+| vco_offset_sigma_max (project) | pair.ring_offset_pct, sigma of 40 dies | at most 1.2% | 0.97 | 1.49 | 1.08 | missed at ss, pending |
+| step_asymmetry (project) | pair.step_asymmetry, no mismatch | at most 0.1 | 0.039 | 0.013 | 0.061 | met |
+| ring_frequency_min, _max (project) | pair.ring_mhz_min, _max | 80 to 125 MHz | 120.64 to 120.65 | 83.21 to 83.22 | 118.85 to 118.86 | met |
+| systematic_offset | pair.offset_pct, no mismatch | at most 0.05% | 0.0041 | 0.0008 | 0.0073 | met |
+| lock_range (project) | lock.lock_range_pct, Adler estimate at one imposed point of 0.5% | at most 0.1% | 0.052 (0.527% apart alone, 0.525% together) |  |  | met |
+| headroom | headroom.margin_mv | at least 50 mV |  | 135.2 |  | met |
 | stability | loop.phase_margin_deg | at least 60 deg | 68.5 | 71.1 | 72.5 | met |
-| core_stability (drawn core, own configuration) | loop.phase_margin_deg, core fed by two unit-sized sources | at least 60 deg | 65.1 (extracted) | 65.1 to 68.6 over the three corners (extracted) | | met, DRC clean, LVS matched |
 | startup | startup.settle_us | at most 10 us | 1.17 | 1.34 | 1.02 | met |
+| core_stability (drawn core, own configuration) | loop.phase_margin_deg, core fed by two unit-sized sources | at least 60 deg | 68.5 to 71.8 over the three corners (extracted) | | | met, DRC clean, LVS matched |
 | model, logic and flow rows, power goal | | | | | | not built, pending |
 
-On the checked numerics without mismatch (signoff sim, 2026-12-23, extracted core): the pair bench gave 120.64 and 120.65 MHz at tt, 83.22 and 83.21 MHz at ss and 118.86 MHz at ff, offset_pct 0.0041, 0.0008 and 0.0073%, step_asymmetry 0.039, 0.013 and 0.061; the whole circuit at tt counted 0 against a beat of 0 over 103 samples at 355.9 uW; the lock bench's point of 0.5% ran the rings 0.527% apart alone and 0.525% together, an Adler estimate of 0.052% (met), with 0.074%, 0.065% and 0.090% at 0.1, 0.2 and 1% (lock range record). The pull of the sample clock on a free ring is 0.10 to 0.20% wide (pull record, pending). In the stopped CI of 16ff301 the first 18 pair dies at tt gave freq_diff_pct from -2.09 to 2.71% and ring_offset_pct from -1.25 to 3.34%.
+The whole run cost 441.2 CPU minutes in 88 minutes of wall time on eight cores against the 140 of architecture section 5.6 (CPU time record, ci_cpu_budget pending). Outside CI, on the same numerics (signoff sim runs of 2026-12-23, records in doc/): ring A alone follows its unit current in 0.1% steps of 0.1064 to 0.1105 MHz with the sample clock held low, 0.031% from a 20 ps reference (numerics record); the sample clock holds a free ring near its harmonics over 0.10% of current at tt and ff and 0.20% at ss, above the 0.05% at which the kickback must be cut, which is not done yet (pull record, pending); the lock sweep gives Adler estimates of 0.074, 0.065 and 0.090% at imposed differences of 0.1, 0.2 and 1%, and no point locks (lock range record).
 
-No bench runs with device bypass: at the checked step it moves a ring by 0.15 to 0.36% (numerics record). The pair rig holds the ring monitors as their loads on the ring nodes, which agree with the whole monitors within 0.0004% (pair bench equivalence record). The corner-crossing record, the pair bench equivalence record and the CPU time record in doc/ list further runs outside CI.
+No bench runs with device bypass: at the checked step it moves a ring by 0.15 to 0.36% (numerics record). The corner-crossing record, the pair bench equivalence record and the CPU time record in doc/ list further runs outside CI.
 
 The VCO pair core is drawn in Magic, signed off on its own (DRC, LVS, load-loop margin on the extracted core), and its extraction is what the main configuration simulates (VCO pair core layout record, ring stage record).
 
