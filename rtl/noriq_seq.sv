@@ -123,7 +123,6 @@ module noriq_seq #(
   logic signed [6:0] step_error;
   logic signed [6:0] step;
   logic signed [9:0] s_moved;
-  logic signed [7:0] s_next;
 
   logic signed [9:0] s_wide;
   logic signed [9:0] s_step;
@@ -137,7 +136,6 @@ module noriq_seq #(
                       (acquired == 3'd1) ? s_wide + ((s_step - s_wide) >>> 1) :
                       (acquired <  3'(Acquire)) ? s_wide + ((s_step - s_wide) >>> 2) :
                                            s_wide + ((s_step - s_wide) >>> 3);
-  assign s_next     = s_moved[7:0];
 
   // ---------------------------------------------------------------------------
   // Pair stepping and count
@@ -184,7 +182,7 @@ module noriq_seq #(
       end else begin
         count  <= count + 16'(step);
         d_prev <= diff;
-        s_mean <= s_next;
+        s_mean <= s_moved[7:0];
         if (acquired < 3'(Acquire))
           acquired <= acquired + 3'd1;
 

@@ -22,9 +22,8 @@ def _ngspice(folder, name, log_name):
         process = subprocess.Popen(["ngspice", "-b", name], cwd=folder,
                                    stdout=log, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
     text = (folder / log_name).read_text(errors="replace")
-    return text, process.returncode, usage.ru_utime + usage.ru_stime
+    return text, os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime
 
 
 class RunError(RuntimeError):
