@@ -125,7 +125,10 @@ XBSTR2 BRIDGE_STRN STR VDD VSS noriq_bridge_buf
 XBCRS1 BRIDGE_CRS BRIDGE_CRSN VDD VSS noriq_bridge_buf
 XBCRS2 BRIDGE_CRSN CRS VDD VSS noriq_bridge_buf
 
-* SELN is active low, since each line passes one inverter
+* SELN is active low, since each line passes one inverter. The whole-circuit
+* bench adds the inverters, one for each line that reaches a unit: all 128 with
+* the full arrays, SELN0 and SELN1 with the reduced ones, whose other lines
+* reach no device.
 adac_sel
 + [
 + d_sel0 d_sel1 d_sel2 d_sel3 d_sel4 d_sel5 d_sel6 d_sel7
@@ -163,134 +166,6 @@ adac_sel
 + BRIDGE_SEL112 BRIDGE_SEL113 BRIDGE_SEL114 BRIDGE_SEL115 BRIDGE_SEL116 BRIDGE_SEL117 BRIDGE_SEL118 BRIDGE_SEL119
 + BRIDGE_SEL120 BRIDGE_SEL121 BRIDGE_SEL122 BRIDGE_SEL123 BRIDGE_SEL124 BRIDGE_SEL125 BRIDGE_SEL126 BRIDGE_SEL127
 + ] noriq_dac
-XBSEL0 BRIDGE_SEL0 SELN0 VDD VSS noriq_bridge_buf
-XBSEL1 BRIDGE_SEL1 SELN1 VDD VSS noriq_bridge_buf
-XBSEL2 BRIDGE_SEL2 SELN2 VDD VSS noriq_bridge_buf
-XBSEL3 BRIDGE_SEL3 SELN3 VDD VSS noriq_bridge_buf
-XBSEL4 BRIDGE_SEL4 SELN4 VDD VSS noriq_bridge_buf
-XBSEL5 BRIDGE_SEL5 SELN5 VDD VSS noriq_bridge_buf
-XBSEL6 BRIDGE_SEL6 SELN6 VDD VSS noriq_bridge_buf
-XBSEL7 BRIDGE_SEL7 SELN7 VDD VSS noriq_bridge_buf
-XBSEL8 BRIDGE_SEL8 SELN8 VDD VSS noriq_bridge_buf
-XBSEL9 BRIDGE_SEL9 SELN9 VDD VSS noriq_bridge_buf
-XBSEL10 BRIDGE_SEL10 SELN10 VDD VSS noriq_bridge_buf
-XBSEL11 BRIDGE_SEL11 SELN11 VDD VSS noriq_bridge_buf
-XBSEL12 BRIDGE_SEL12 SELN12 VDD VSS noriq_bridge_buf
-XBSEL13 BRIDGE_SEL13 SELN13 VDD VSS noriq_bridge_buf
-XBSEL14 BRIDGE_SEL14 SELN14 VDD VSS noriq_bridge_buf
-XBSEL15 BRIDGE_SEL15 SELN15 VDD VSS noriq_bridge_buf
-XBSEL16 BRIDGE_SEL16 SELN16 VDD VSS noriq_bridge_buf
-XBSEL17 BRIDGE_SEL17 SELN17 VDD VSS noriq_bridge_buf
-XBSEL18 BRIDGE_SEL18 SELN18 VDD VSS noriq_bridge_buf
-XBSEL19 BRIDGE_SEL19 SELN19 VDD VSS noriq_bridge_buf
-XBSEL20 BRIDGE_SEL20 SELN20 VDD VSS noriq_bridge_buf
-XBSEL21 BRIDGE_SEL21 SELN21 VDD VSS noriq_bridge_buf
-XBSEL22 BRIDGE_SEL22 SELN22 VDD VSS noriq_bridge_buf
-XBSEL23 BRIDGE_SEL23 SELN23 VDD VSS noriq_bridge_buf
-XBSEL24 BRIDGE_SEL24 SELN24 VDD VSS noriq_bridge_buf
-XBSEL25 BRIDGE_SEL25 SELN25 VDD VSS noriq_bridge_buf
-XBSEL26 BRIDGE_SEL26 SELN26 VDD VSS noriq_bridge_buf
-XBSEL27 BRIDGE_SEL27 SELN27 VDD VSS noriq_bridge_buf
-XBSEL28 BRIDGE_SEL28 SELN28 VDD VSS noriq_bridge_buf
-XBSEL29 BRIDGE_SEL29 SELN29 VDD VSS noriq_bridge_buf
-XBSEL30 BRIDGE_SEL30 SELN30 VDD VSS noriq_bridge_buf
-XBSEL31 BRIDGE_SEL31 SELN31 VDD VSS noriq_bridge_buf
-XBSEL32 BRIDGE_SEL32 SELN32 VDD VSS noriq_bridge_buf
-XBSEL33 BRIDGE_SEL33 SELN33 VDD VSS noriq_bridge_buf
-XBSEL34 BRIDGE_SEL34 SELN34 VDD VSS noriq_bridge_buf
-XBSEL35 BRIDGE_SEL35 SELN35 VDD VSS noriq_bridge_buf
-XBSEL36 BRIDGE_SEL36 SELN36 VDD VSS noriq_bridge_buf
-XBSEL37 BRIDGE_SEL37 SELN37 VDD VSS noriq_bridge_buf
-XBSEL38 BRIDGE_SEL38 SELN38 VDD VSS noriq_bridge_buf
-XBSEL39 BRIDGE_SEL39 SELN39 VDD VSS noriq_bridge_buf
-XBSEL40 BRIDGE_SEL40 SELN40 VDD VSS noriq_bridge_buf
-XBSEL41 BRIDGE_SEL41 SELN41 VDD VSS noriq_bridge_buf
-XBSEL42 BRIDGE_SEL42 SELN42 VDD VSS noriq_bridge_buf
-XBSEL43 BRIDGE_SEL43 SELN43 VDD VSS noriq_bridge_buf
-XBSEL44 BRIDGE_SEL44 SELN44 VDD VSS noriq_bridge_buf
-XBSEL45 BRIDGE_SEL45 SELN45 VDD VSS noriq_bridge_buf
-XBSEL46 BRIDGE_SEL46 SELN46 VDD VSS noriq_bridge_buf
-XBSEL47 BRIDGE_SEL47 SELN47 VDD VSS noriq_bridge_buf
-XBSEL48 BRIDGE_SEL48 SELN48 VDD VSS noriq_bridge_buf
-XBSEL49 BRIDGE_SEL49 SELN49 VDD VSS noriq_bridge_buf
-XBSEL50 BRIDGE_SEL50 SELN50 VDD VSS noriq_bridge_buf
-XBSEL51 BRIDGE_SEL51 SELN51 VDD VSS noriq_bridge_buf
-XBSEL52 BRIDGE_SEL52 SELN52 VDD VSS noriq_bridge_buf
-XBSEL53 BRIDGE_SEL53 SELN53 VDD VSS noriq_bridge_buf
-XBSEL54 BRIDGE_SEL54 SELN54 VDD VSS noriq_bridge_buf
-XBSEL55 BRIDGE_SEL55 SELN55 VDD VSS noriq_bridge_buf
-XBSEL56 BRIDGE_SEL56 SELN56 VDD VSS noriq_bridge_buf
-XBSEL57 BRIDGE_SEL57 SELN57 VDD VSS noriq_bridge_buf
-XBSEL58 BRIDGE_SEL58 SELN58 VDD VSS noriq_bridge_buf
-XBSEL59 BRIDGE_SEL59 SELN59 VDD VSS noriq_bridge_buf
-XBSEL60 BRIDGE_SEL60 SELN60 VDD VSS noriq_bridge_buf
-XBSEL61 BRIDGE_SEL61 SELN61 VDD VSS noriq_bridge_buf
-XBSEL62 BRIDGE_SEL62 SELN62 VDD VSS noriq_bridge_buf
-XBSEL63 BRIDGE_SEL63 SELN63 VDD VSS noriq_bridge_buf
-XBSEL64 BRIDGE_SEL64 SELN64 VDD VSS noriq_bridge_buf
-XBSEL65 BRIDGE_SEL65 SELN65 VDD VSS noriq_bridge_buf
-XBSEL66 BRIDGE_SEL66 SELN66 VDD VSS noriq_bridge_buf
-XBSEL67 BRIDGE_SEL67 SELN67 VDD VSS noriq_bridge_buf
-XBSEL68 BRIDGE_SEL68 SELN68 VDD VSS noriq_bridge_buf
-XBSEL69 BRIDGE_SEL69 SELN69 VDD VSS noriq_bridge_buf
-XBSEL70 BRIDGE_SEL70 SELN70 VDD VSS noriq_bridge_buf
-XBSEL71 BRIDGE_SEL71 SELN71 VDD VSS noriq_bridge_buf
-XBSEL72 BRIDGE_SEL72 SELN72 VDD VSS noriq_bridge_buf
-XBSEL73 BRIDGE_SEL73 SELN73 VDD VSS noriq_bridge_buf
-XBSEL74 BRIDGE_SEL74 SELN74 VDD VSS noriq_bridge_buf
-XBSEL75 BRIDGE_SEL75 SELN75 VDD VSS noriq_bridge_buf
-XBSEL76 BRIDGE_SEL76 SELN76 VDD VSS noriq_bridge_buf
-XBSEL77 BRIDGE_SEL77 SELN77 VDD VSS noriq_bridge_buf
-XBSEL78 BRIDGE_SEL78 SELN78 VDD VSS noriq_bridge_buf
-XBSEL79 BRIDGE_SEL79 SELN79 VDD VSS noriq_bridge_buf
-XBSEL80 BRIDGE_SEL80 SELN80 VDD VSS noriq_bridge_buf
-XBSEL81 BRIDGE_SEL81 SELN81 VDD VSS noriq_bridge_buf
-XBSEL82 BRIDGE_SEL82 SELN82 VDD VSS noriq_bridge_buf
-XBSEL83 BRIDGE_SEL83 SELN83 VDD VSS noriq_bridge_buf
-XBSEL84 BRIDGE_SEL84 SELN84 VDD VSS noriq_bridge_buf
-XBSEL85 BRIDGE_SEL85 SELN85 VDD VSS noriq_bridge_buf
-XBSEL86 BRIDGE_SEL86 SELN86 VDD VSS noriq_bridge_buf
-XBSEL87 BRIDGE_SEL87 SELN87 VDD VSS noriq_bridge_buf
-XBSEL88 BRIDGE_SEL88 SELN88 VDD VSS noriq_bridge_buf
-XBSEL89 BRIDGE_SEL89 SELN89 VDD VSS noriq_bridge_buf
-XBSEL90 BRIDGE_SEL90 SELN90 VDD VSS noriq_bridge_buf
-XBSEL91 BRIDGE_SEL91 SELN91 VDD VSS noriq_bridge_buf
-XBSEL92 BRIDGE_SEL92 SELN92 VDD VSS noriq_bridge_buf
-XBSEL93 BRIDGE_SEL93 SELN93 VDD VSS noriq_bridge_buf
-XBSEL94 BRIDGE_SEL94 SELN94 VDD VSS noriq_bridge_buf
-XBSEL95 BRIDGE_SEL95 SELN95 VDD VSS noriq_bridge_buf
-XBSEL96 BRIDGE_SEL96 SELN96 VDD VSS noriq_bridge_buf
-XBSEL97 BRIDGE_SEL97 SELN97 VDD VSS noriq_bridge_buf
-XBSEL98 BRIDGE_SEL98 SELN98 VDD VSS noriq_bridge_buf
-XBSEL99 BRIDGE_SEL99 SELN99 VDD VSS noriq_bridge_buf
-XBSEL100 BRIDGE_SEL100 SELN100 VDD VSS noriq_bridge_buf
-XBSEL101 BRIDGE_SEL101 SELN101 VDD VSS noriq_bridge_buf
-XBSEL102 BRIDGE_SEL102 SELN102 VDD VSS noriq_bridge_buf
-XBSEL103 BRIDGE_SEL103 SELN103 VDD VSS noriq_bridge_buf
-XBSEL104 BRIDGE_SEL104 SELN104 VDD VSS noriq_bridge_buf
-XBSEL105 BRIDGE_SEL105 SELN105 VDD VSS noriq_bridge_buf
-XBSEL106 BRIDGE_SEL106 SELN106 VDD VSS noriq_bridge_buf
-XBSEL107 BRIDGE_SEL107 SELN107 VDD VSS noriq_bridge_buf
-XBSEL108 BRIDGE_SEL108 SELN108 VDD VSS noriq_bridge_buf
-XBSEL109 BRIDGE_SEL109 SELN109 VDD VSS noriq_bridge_buf
-XBSEL110 BRIDGE_SEL110 SELN110 VDD VSS noriq_bridge_buf
-XBSEL111 BRIDGE_SEL111 SELN111 VDD VSS noriq_bridge_buf
-XBSEL112 BRIDGE_SEL112 SELN112 VDD VSS noriq_bridge_buf
-XBSEL113 BRIDGE_SEL113 SELN113 VDD VSS noriq_bridge_buf
-XBSEL114 BRIDGE_SEL114 SELN114 VDD VSS noriq_bridge_buf
-XBSEL115 BRIDGE_SEL115 SELN115 VDD VSS noriq_bridge_buf
-XBSEL116 BRIDGE_SEL116 SELN116 VDD VSS noriq_bridge_buf
-XBSEL117 BRIDGE_SEL117 SELN117 VDD VSS noriq_bridge_buf
-XBSEL118 BRIDGE_SEL118 SELN118 VDD VSS noriq_bridge_buf
-XBSEL119 BRIDGE_SEL119 SELN119 VDD VSS noriq_bridge_buf
-XBSEL120 BRIDGE_SEL120 SELN120 VDD VSS noriq_bridge_buf
-XBSEL121 BRIDGE_SEL121 SELN121 VDD VSS noriq_bridge_buf
-XBSEL122 BRIDGE_SEL122 SELN122 VDD VSS noriq_bridge_buf
-XBSEL123 BRIDGE_SEL123 SELN123 VDD VSS noriq_bridge_buf
-XBSEL124 BRIDGE_SEL124 SELN124 VDD VSS noriq_bridge_buf
-XBSEL125 BRIDGE_SEL125 SELN125 VDD VSS noriq_bridge_buf
-XBSEL126 BRIDGE_SEL126 SELN126 VDD VSS noriq_bridge_buf
-XBSEL127 BRIDGE_SEL127 SELN127 VDD VSS noriq_bridge_buf
 
 * ----------------------------------------------------------------------------
 * Count probes

@@ -116,8 +116,6 @@ def simulate(name, folder, title, unit_a, running, window_ns, vdd, header, netli
     # on the numerics that every ring-frequency bench shares
     control = spice.control(saved, end + 10)
     path = os.environ.get("NORIQ_LOCK_PATH", "")
-    if path not in PATHS:
-        sys.exit(f"lock: NORIQ_LOCK_PATH={path} is none of {', '.join(PATHS[1:])}")
     clock = "0" if path == "clock" else f"pulse(0 {vdd} 25n 1n 1n 24n {CLOCK_NS}n)"
     rail = "1m" if path == "rails" else RAIL_OHM
     deck = DECK.format(title=title, header=header, netlist=netlist, root=ROOT, unit_a=unit_a,
@@ -184,6 +182,9 @@ def main():
     parser.add_argument("--delta", action="append", metavar="PCT",
                         help="difference imposed on ring A's unit in %%, several or a comma list")
     points = deltas(parser.parse_args().delta)
+    path = os.environ.get("NORIQ_LOCK_PATH", "")
+    if path not in PATHS:
+        sys.exit(f"lock: NORIQ_LOCK_PATH={path} is none of {', '.join(PATHS[1:])}")
 
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     folder = Path(os.environ["SIGNOFF_DIR"])

@@ -29,7 +29,9 @@ PHASES = [
 ]
 START_NS  = 50
 WINDOW_NS = 100
-STOP_NS   = rig.RELEASE_NS + START_NS + WINDOW_NS + 15
+# The run ends 6 ns after the window: the frequency takes its last phase step
+# from the crossings up to 5 ns past the window's end.
+STOP_NS   = rig.RELEASE_NS + START_NS + WINDOW_NS + 6
 
 # The braces end the index inside the device name, which ngspice would
 # otherwise read as part of the variable name. The rings are stopped at the

@@ -13,11 +13,13 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from noriq import spice, waves  # noqa: E402
 
+# EN rises 5 ns after the clock's first rising edge; the run ends one sample
+# after the last counted one, whose count the sequencer has then settled.
 PERIOD_NS      = 50
-EN_RISE_NS     = 130
+EN_RISE_NS     = 30
 SYNC_SAMPLES   = 2
 COUNTED        = 100
-SPARE_SAMPLES  = 3
+SPARE_SAMPLES  = 1
 SETTLE_NS      = 2.0
 
 # The transient runs on the numerics that every ring-frequency bench shares
@@ -64,6 +66,9 @@ XDUT IREF CLK RUN STR CRS QA0 QA1 QA2 QA3 QA4 QB0 QB1 QB2 QB3 QB4
 
 * monitor outputs see a flip-flop input each
 {monitor_loads}
+
+* select-line inverters from the sequencer's bridges
+{select_buffers}
 
 {control}"""
 
@@ -118,8 +123,14 @@ def main():
     if os.environ.get("NORIQ_TOP_ARRAYS") == "reduced":      # the equivalence record's run
         arrays = (f".include {ROOT}/benches/array_load.inc\n"
                   f".include {ROOT}/benches/array_reduced.inc")
+    reduced = arrays != f".include {ROOT}/spice/noriq_array.spice"
+    # The reduced array takes SELN0 (its selected unit) and SELN1 (the other
+    # 127 lumped); lines 2 to 127 reach no device there, so they get no inverter.
+    lines = (0, 1) if reduced else range(128)
+    buffers = "\n".join(f"XBSEL{k} BRIDGE_SEL{k} SELN{k} VDD VSS noriq_bridge_buf" for k in lines)
     deck = DECK.format(header=header, netlist=netlist, root=ROOT, en_rise=EN_RISE_NS, arrays=arrays,
                        en_edge=EN_RISE_NS + 1, select=select_lines(), monitor_loads=loads,
+                       select_buffers=buffers,
                        control=spice.control(saved, stop_ns))
     try:
         table, _, cpu = spice.run(folder, "top.sp", deck, stop_ns)
@@ -134,7 +145,7 @@ def main():
         sys.exit(f"top: no counted samples ({error})")
 
     print(f"cpu_s = {cpu:.1f}")
-    print(f"reduced_arrays = {int(arrays != f'.include {ROOT}/spice/noriq_array.spice')}")
+    print(f"reduced_arrays = {int(reduced)}")
     for name in ("count", "beat", "samples", "count_error_lsb", "count_abs", "analog_power_uw"):
         print(f"{name} = {figures[name]}")
 

@@ -32,6 +32,19 @@ and what the cuts took off. The 140-minute mark is not met.
   unit of each array with the other 127 as their lumped load; the three
   nominal runs keep both full arrays (pair equivalence record, whole-circuit
   part).
+- Whole-circuit reduced runs: the sequencer's select lines pass a transistor
+  inverter each only where they reach a unit. With the reduced arrays only
+  SELN0 (the selected unit) and SELN1 (the lumped 127) reach one, so the 126
+  inverters on lines that reach no device, a quarter of that run's
+  transistors, are left out; the full-array runs keep all 128. The inverters
+  are powered from the bench's supply, not the IP's, so the power figure does
+  not move.
+- Whole-circuit timeline: EN rises 5 ns after the clock's first rising edge
+  (30 ns, where it rose at 130 ns), and the run ends one sample after the
+  last counted one instead of three; 101 samples are still counted. This
+  takes 200 ns off each run of about 6 us.
+- Pair bench: each phase ends 6 ns after its window instead of 15 ns, the
+  margin that the frequency's last phase step needs (5 ns); 5% of each run.
 
 2 What a run costs
 ------------------
@@ -54,7 +67,16 @@ whole circuit, tt, full arrays                      2852          1 to 12
 lock, point at 1% (probe and three simulations)     523           6 to 12
 ==================================================  ============  ==========
 
-From these runs, before the CI run, one CI run on the checked numerics was
+Runs of 2026-12-24 after the cuts of that day (select-line inverters, the
+timeline, both above), signoff sim, without mismatch: the whole circuit on
+reduced arrays took 737, 683 and 732 CPU s at tt, ss and ff (make
+top-equivalence, three side by side and up to nine on the machine), and on
+full arrays at tt 3210 CPU s (with six to nine others beside it), where the
+same run took 2852 s on 2026-12-23 with fewer beside it. On the machine of
+these runs the CPU time of one run grows with the number beside it, by up to
+about 1.7 times at eight.
+
+From the runs of 2026-12-23, before the first CI run, one CI run on the checked numerics was
 estimated at about 380 CPU minutes: the three nominal whole-circuit runs about 140, the six on reduced
 arrays about 100, the 123 pair runs and the three of the layout fault about
 115, the lock point about 15 and the rest a few. The whole-circuit bench alone
@@ -87,24 +109,38 @@ about 6 us of simulated time for its 100 counted samples.
 ------------
 
 The 140 CPU minutes of architecture section 5.6 are not met, and cannot be
-with the specification's rows as they stand on these numerics. The
+with the specification's rows as they stand on the checked numerics. The
 specification has the whole circuit run its 100 samples at every corner, with
 two mismatch dies and the nominal die at each, and the nominal die keeps both
-full arrays: nine runs of about 6 us of simulated time. At the 50 ps step that
-the numerics record allows, the full-array run takes 123,088 accepted points
-(the step bounds it: 6 us over 50 ps is 120,000), 3.4 Newton iterations each,
-and 72% of its time goes to loading its 10,713 equations' devices (full-array
-run at tt, ngspice rusage); the reduced-array run takes the same points at a
-third of the load. Neither a coarser step nor device bypass is open (numerics
-record: 100 ps reads 0.14% low, bypass 0.15 to 0.36% off).
+full arrays: nine runs of about 5.8 us of simulated time. At the 50 ps step
+that the numerics record allows, the full-array run takes about 120,000
+accepted points (the step bounds it), 3.4 Newton iterations each, and 72% of
+its time goes to loading its 10,713 equations' devices (full-array run at tt,
+ngspice rusage), of which the 254 off units and their 254 select inverters,
+which sit still through the run, are over half. The three nominal runs alone
+cost 2492 to 3210 CPU s each, about 140 CPU minutes together, the whole mark.
 
-The levers left, none of them taken here: fewer devices in the whole-circuit
-run's ring monitors and sampler for the mismatch dies, if an equivalence
-record shows them alike (as the pair rig's monitor loads do); a 70 ps step,
-which read 0.058% from the reference in the search but whose sweep has not
-been run; and a shorter wait before the count, which the settle bench of the
-next round is to set and may lengthen instead. ci_cpu_budget stays on the
-pending list with the CI run's figure.
+Three attempts, each recorded:
+
+1. Simulated time and devices (2026-12-23, section 1): own operating points
+   for the pair phases, the ring monitors as their loads in the pair rig, the
+   wake from the startup bench, the mismatch dies on reduced arrays. The CI
+   run of 00fe201 cost 441.2 CPU minutes (section 5).
+2. Coarser numerics (2026-12-24, numerics record section 5): device bypass
+   with a tenfold tighter reltol, which would skip the still devices, moves
+   the ring 0.8 to 1.3%; a 70 ps step would take 28% off every ring-frequency
+   bench but misses the check's 2% on the differences at four points where
+   50 ps misses at one, and 80 ps brings the frequency error to 0.099%.
+   Neither is taken.
+3. Still devices and the timeline (2026-12-24, section 1): the 126 select
+   inverters that reach no device on the reduced runs, 200 ns of each
+   whole-circuit run and 9 ns of each pair phase. The CI run's figure is in
+   section 5.
+
+The levers left would change the product's rows or its circuit: fewer
+full-array runs, fewer counted samples, or a circuit with fewer still devices
+in the arrays. ci_cpu_budget stays on the pending list with the CI run's
+figure.
 
 5 The CI run
 ------------

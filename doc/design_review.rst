@@ -260,8 +260,13 @@ settle time, and come with later work.
        whole-circuit bench on reduced arrays. The nine whole-circuit runs
        of the specification alone cost more than the 140 CPU minutes on the
        checked numerics, so the mark is not met: the CI run of 2026-12-24
-       on 00fe201 cost 441 CPU minutes (ci_cpu_budget pending).
-     - CPU time record; the CPU line of .ci/run; ci_cpu_budget pending.
+       on 00fe201 cost 441 CPU minutes. Later cuts: the select-line
+       inverters that reach no device on the reduced runs, 200 ns of each
+       whole-circuit run and 9 ns of each pair phase; a coarser step and
+       device bypass were tried and fail the numerics check. Three attempts
+       in the CPU time record (ci_cpu_budget pending).
+     - CPU time record; numerics record section 5; the CPU line of .ci/run;
+       ci_cpu_budget pending.
    * - DR27
      - The lock row printed 0 or 0.5 and could not fail at 0.1%.
      - serious
@@ -294,9 +299,15 @@ settle time, and come with later work.
      - moderate
      - A pull bench sweeps ring A alone through the nearest harmonic with the
        clock running. The pulled width is 0.10% at tt and ff and 0.20% at ss,
-       above the 0.05% at which the kickback must be cut; the kickback is not
-       cut yet, and the ways open are listed in the pull record.
-     - pull record (make pull, runs of 2026-12-23); sample_clock_pull pending.
+       above the 0.05% at which the kickback must be cut. Attempts on the
+       SAFF's own sizes (pair and dummy halved, dummies wider, narrower or
+       unclocked) and a diagnosis with an ideal reference leave it at 0.10%
+       or more where the ring stays in its window: the kick enters through
+       each SAFF input, and the dummy at its present size is near the best
+       cancellation. The cut needs a buffer between ring node and SAFF,
+       not built yet.
+     - pull record (make pull, runs of 2026-12-23; attempts of 2026-12-24);
+       sample_clock_pull pending.
    * - DR32
      - The sequencer waits 400 ns after each change where the load loop needs
        450 to 1000 ns, and no bench starts from STR low.

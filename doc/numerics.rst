@@ -167,3 +167,61 @@ the reference.
 ``make numerics`` prints this comparison and ends with the checks missed:
 the clock-running step at 0.19 of the mean, the clock-running mean step, the
 straight difference at 300 to 600 ns, and the alone differences.
+
+5 Coarser sets tried for the CPU budget
+---------------------------------------
+
+The CPU time record needs the ring-frequency benches cheaper; a set coarser
+than the chosen one may be taken only where it passes the same check. Two
+kinds of set were tried on 2026-12-24.
+
+Device bypass with a tighter reltol, so that its test (a terminal move below
+reltol times the voltage plus vntol) skips only devices that truly sit still,
+such as the off units and the latched SAFF. The pair bench's own run at tt
+without mismatch (four phases of 170 ns, reduced arrays, monitor loads),
+copied from its signoff sim folder and run with the options changed, eight
+runs side by side, ring A straight in the bench's window:
+
+==========  =====  ======  ======  ============  ===============  ========
+Step        trtol  reltol  bypass  Ring A (MHz)  From 20 ps (%)   CPU (s)
+==========  =====  ======  ======  ============  ===============  ========
+20 ps       1      1e-3    off     120.6740      reference        108.9
+50 ps       1      1e-3    off     120.6393      -0.029           52.5
+70 ps       1      1e-3    off     120.6060      -0.056           38.0
+50 ps       1      1e-4    on      121.6015      +0.77            58.0
+50 ps       10     1e-4    on      121.6961      +0.85            43.1
+50 ps       3      3e-4    on      122.2937      +1.34            46.8
+100 ps      10     1e-4    on      120.4400      -0.19            31.2
+==========  =====  ======  ======  ============  ===============  ========
+
+With bypass on, the ring reads 0.8 to 1.3% fast even at a tenfold tighter
+reltol, and at 100 ps one phase's table came back with time not increasing.
+Bypass stays off.
+
+The chosen set at 70 and 80 ps, everything else unchanged: the whole check of
+section 4 (signoff sim numerics_chosen in a scratch copy of the tree with only
+the step changed, compared with the same reference runs; two sweeps side by
+side, four ngspice runs each):
+
+==============================  ==================  ==================  ==================
+Figure                          50 ps (section 4)   70 ps               80 ps
+==============================  ==================  ==================  ==================
+clock low, each step / mean     0.98 to 1.02        0.97 to 1.03        0.98 to 1.03
+clock low, nominal from 20 ps   -0.031%             -0.061%             -0.080%
+pair frequencies, all windows   within 0.042%       within 0.078%       within 0.099%
+skew 1%, straight, 50 to 150    +0.3%               +0.5%               +0.7%
+skew 1%, straight, 50 to 350    -1.5%               -2.5%               -2.7%
+skew 1%, crossed, 50 to 350     +1.3%               +2.6%               +2.8%
+skew 1%, straight, 300 to 600   +2.3%               +2.8%               +2.1%
+skew 1%, crossed, 300 to 600    -2.0%               -2.6%               -2.0%
+checks missed                   6                   8                   8
+CPU of a 2.4 us point (s)       150 to 167          102 to 136          93 to 122
+==============================  ==================  ==================  ==================
+
+At 70 ps every frequency is still within 0.1% and the pair bench's own window
+reads the unit difference within 0.5%, but the differences in the two longer
+windows miss the 2% at four points where 50 ps misses at one; at 80 ps the
+frequencies come within 0.001% of the 0.1% and the differences miss as at
+70 ps. Neither set passes the check as well as 50 ps, so 50 ps stays the
+chosen step, and the 28% that 70 ps would take off every ring-frequency bench
+is not taken (CPU time record).

@@ -67,7 +67,62 @@ within 0.02 MHz of the harmonic cannot be told from a locked one. The
 numerics record found the same at a ratio of small numbers, 28/5 of the
 clock (112.0 MHz), on the 20 ps reference as on the chosen set.
 
-3 Assessment
+3 Attempts at the kickback
+--------------------------
+
+Each attempt changes the SAFF (or, for the diagnosis, the rig) in a scratch
+copy of the tree and runs the pull bench (signoff sim pull, runs of
+2026-12-24, extracted core, four to six ngspice runs a bench and up to twelve
+on the machine). The SAFF carries on each input a kickback dummy, an nfet with
+its gate on the input and its source and drain on the clock, whose channel
+vanishes on the clock's rising edge and returns the charge that the input
+pair's channel draws from the ring node on the same edge. In the product as
+it stands the dummy is W 0.70 L 0.45 and the pair W 0.84 L 0.30.
+
+=====================================  ======  ============  ========  =====  ============
+SAFF or rig                            Corner  Probes (MHz)  Harmonic  Held   Pulled width
+                                                             (MHz)     steps  (%)
+=====================================  ======  ============  ========  =====  ============
+as built (section 2)                   tt      118.7, 123.1  120       2      0.10
+1: pair and dummy at half their area   tt      128.3, 133.1  140       2      0.10
+   (pair W 0.42, dummy W 0.42 L 0.36)
+2: SAFF reference on an ideal 0.897 V  tt      118.7, 123.1  120       2      0.10
+   source, not on the bias's VMID
+3: no dummies                          tt      129.1, 133.8  140       0      0
+4: dummies as plain gate loads, source tt      121.3, 125.7  120       6      0.30
+   and drain on VSS, W 0.42 L 0.36     ss      83.3, 86.4    80        3      0.15
+                                       ff      119.2, 124.2  120       4      0.20
+5: dummies 1.3 times as wide (W 0.91)  tt      115.9, 120.1  120       6      0.30
+   dummies 1.6 times as wide (W 1.12)  tt      113.2, 117.4  120       7      0.35
+6: dummies W 0.60                      tt      120.1, 124.6  120       3      0.15
+   dummies W 0.80                      tt      117.4, 121.7  120       5      0.25
+=====================================  ======  ============  ========  =====  ============
+
+What they show. The SAFF's reference side is not the path: on an ideal
+reference (2) the ring is held exactly as on VMID, so the pull enters at each
+ring node through its own SAFF input. The dummy is not the cause either: where
+it is kept as a gate load but no longer clocked (4), so that only the input
+pair's channel charge kicks the node, the pulled width triples at tt and grows
+at ss and ff, and where it is made wider (5) the over-cancelled kick pulls as
+much. Between W 0.60 and 0.80 (6) the width is least at the present 0.70. Without dummies (3), or with the pair and dummy halved (1), the ring
+runs about 8% faster, near 131 MHz, above the ring window's 125 MHz, and so
+meets the clock's seventh harmonic instead of its sixth; there the width is 0
+and 0.10%, a weaker subharmonic and not a like-for-like figure. The dummy at
+its present size is thus near the best that cancellation gives, and it leaves
+0.10% at tt: the kick that remains is the part of the input pair's charge that
+follows the ring node's voltage at the decision and the regeneration after it,
+which a charge of fixed shape cannot cancel.
+
+The sampler bench of attempt 4 shows the cost of losing the cancellation: the
+SAFF's kick on a 10 kohm node rose from -1.4 to 12.2 mV at ss, and at tt and
+ff the decision on inputs 5 mV either side of VMID found no high reading
+(signoff sim sampler, same day). A cut that keeps the threshold therefore
+needs the SAFF inputs off the ring nodes: a buffer or preamplifier between
+each ring node and its SAFF, whose threshold must then be VMID's (for
+instance a matched buffer on the reference side) and whose power counts
+against the power target of the next round.
+
+4 Assessment
 ------------
 
 The pulled width is 0.10% at tt and ff and 0.20% at ss, above the 0.05% at
@@ -79,8 +134,8 @@ held near it, so a unit pair whose difference is below about 0.1 to 0.2% can
 read a count nearer zero than its difference, and the model fitted on pair
 runs must carry the pull or avoid ring frequencies near the harmonics.
 
-The ways open, each a change of the sampler or the ring with its own cost,
-none built here: a buffer between each ring node and its SAFF (ten buffers on
+The ways open, each a change of the sampler or the ring with its own cost
+(section 3 tried the SAFF's own sizes, none of which cuts the width): a buffer between each ring node and its SAFF (ten buffers on
 slow ring edges draw crowbar current, and the buffer's trip point, not VMID,
 then sets the phase steps); a smaller SAFF input pair (less channel charge,
 more offset, with the SAFF offset at ff already pending); a larger node

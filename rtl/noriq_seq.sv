@@ -119,7 +119,7 @@ module noriq_seq #(
   logic        [3:0] d_prev;
   logic signed [7:0] s_mean;      // predicted step, three fractional bits
   logic        [2:0] acquired;    // steps taken into the mean, up to Acquire
-  logic signed [4:0] s_prev;
+  logic signed [4:0] s_predicted; // the predicted step, rounded to whole steps
   logic signed [6:0] step_error;
   logic signed [6:0] step;
   logic signed [9:0] s_moved;
@@ -129,9 +129,9 @@ module noriq_seq #(
 
   assign s_wide     = {{2{s_mean[7]}}, s_mean};
   assign s_step     = {step, 3'b000};                          // step, three fractional bits
-  assign s_prev     = 5'((s_wide + 10'sd4) >>> 3);             // rounded
-  assign step_error = $signed({3'b000, diff}) - $signed({3'b000, d_prev}) - s_prev;
-  assign step       = s_prev + wrap_step(step_error);
+  assign s_predicted = 5'((s_wide + 10'sd4) >>> 3);             // rounded
+  assign step_error = $signed({3'b000, diff}) - $signed({3'b000, d_prev}) - s_predicted;
+  assign step       = s_predicted + wrap_step(step_error);
   assign s_moved    = (acquired == 3'd0) ? s_step :
                       (acquired == 3'd1) ? s_wide + ((s_step - s_wide) >>> 1) :
                       (acquired <  3'(Acquire)) ? s_wide + ((s_step - s_wide) >>> 2) :
