@@ -14,3 +14,11 @@ This is not fixed. The kick must be made small against the node charge (a
 larger node capacitor at a higher stage current, or a buffer between the ring
 and each SAFF), and the pair bench must then show a frequency that moves with
 IREF by about its own ratio.
+
+The SAFF's own sizes were tried on the extracted core (pull bench, tt, with
+ss and ff for one of them, 2026-12-24; pull record, section 3): the pair and
+dummy halved, the dummy from W 0.60 to 1.12, the dummy unclocked as a plain
+gate load, and an ideal reference in place of VMID. None brings the pulled
+width below 0.10% with the ring in its window; without the clocked dummy it
+grows to 0.30%. The kick enters through each SAFF input, and the cut still
+needs a buffer between the ring node and its SAFF.
