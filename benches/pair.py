@@ -95,14 +95,17 @@ def main():
         t = waves.vector(table, "time")
         vmid = waves.vector(table, "vmid")
         vmid_level.append(vmid[t > start].mean())
-        for ring, nodes, feeds in (("a", rig.RING_A, ("aa", "ba")), ("b", rig.RING_B, ("bb", "ab"))):
+        for ring, nodes, sampled, feeds in (("a", rig.RING_A, rig.SAMPLED_A, ("aa", "ba")),
+                                            ("b", rig.RING_B, rig.SAMPLED_B, ("bb", "ab"))):
             if not set(feeds) & set(closed):
                 continue
             waveforms = [waves.vector(table, node) for node in nodes]
             try:
                 frequency[name, ring] = waves.ring_frequency(t, waveforms, vmid, *window)
+                # the steps as the SAFF sees them: its buffered inputs against VMID
                 if name == "straight":
-                    asymmetry.append(waves.step_asymmetry(t, waveforms, vmid, *window))
+                    inputs = [waves.vector(table, node) for node in sampled]
+                    asymmetry.append(waves.step_asymmetry(t, inputs, vmid, *window))
             except ValueError as error:
                 sys.exit(f"pair: ring {ring.upper()} in the {name} phase: {error}")
 

@@ -92,3 +92,54 @@ need a threshold near mid-supply, and the replica keeps a small weight. The
 pair bench gives m = 0.040, 0.013 and 0.059 at tt, ss and ff on the extracted
 core (signoff sim, 2026-12-23), against 0.0017, 0.0003 and 0.0103 on the
 schematic, where the weights were fitted.
+
+5 Ring-node buffers
+===================
+
+Each ring node reaches its SAFF through one inverter (nfet W 0.42, pfet
+W 1.10, both L 0.15), and a like pair with source and drain on its own rail
+sits beside it as a plain gate load. The SAFF compares the inverted node with
+VMID on its other input. The SAFF's channel charge, which on the bare node
+held a ring near a clock harmonic over 0.10 to 0.20% of its current (pull
+record), now lands on the inverter's output and reaches the ring only through
+the gate-drain overlap.
+
+The SAFF then decides where the node crosses the inverter's trip point, not
+VMID itself. The pfet width sets that point: on the sign-off corner models
+(DC sweep, 2026-12-24) the minimum nfet with a pfet of 0.84, 1.00, 1.10 and
+1.20 um trips 14 and 4 mV below and 1 and 6 mV above VMID at tt, 5, 2, 2 and
+1 mV below at ss, and 39, 23 and 10 mV below and 0.3 mV above at ff. The
+pair bench (signoff sim pair, extracted core, no mismatch, 2026-12-24) gave
+the steps' asymmetry m as below (the first row from the CI run of
+2026-12-24 on 00fe201); W 1.10 keeps m lowest at ff, where it is
+largest, and the ring's slowest corner above 80 MHz.
+
+=====================================  ======  ======  ======  ====================
+Buffer on each ring node               m tt    m ss    m ff    Ring tt, ss, ff (MHz)
+=====================================  ======  ======  ======  ====================
+none (SAFF on the node; CI run)        0.039   0.013   0.061   120.6, 83.2, 118.9
+two inverters, pfet W 0.84             0.043   0.039   0.130   118.7, 83.0, 115.3
+two inverters, pfet W 1.00             0.008   0.010   0.085   116.4, 81.9, 113.0
+two inverters, pfet W 1.10             0.010   0.0004  0.055   115.1, 81.2, 111.6
+two stacked inverters, pfet W 1.30,    0.107   0.003   0.144   114.4, 80.6, 111.1
+with L 2 current limiters
+one inverter, pfet W 1.10, and a       0.015   0.016   0.056   116.2, 81.7, 112.7
+gate load (as built)
+=====================================  ======  ======  ======  ====================
+
+The buffer's cost is its crowbar current on the ring's slow edges. Two
+inverters in parallel raised the whole circuit's analog power at tt from
+355.9 to 402.9 uW (reduced arrays, signoff sim top, 2026-12-24), past the
+400 uW of the power row; stacked limiters cut the current but slowed the
+inverter's output so unequally that m reached 0.144 at ff. One inverter with
+a gate load in place of the second halves the crowbar current and keeps the
+node's load. The sampler bench, whose ring nodes have 1 ns edges, draws
+94.7 uW at tt with it against 35.3 uW without buffers and 148.2 uW with two
+inverters (signoff sim sampler, 2026-12-24).
+
+Because the trip point is not VMID, the sampler bench's test of inputs 5 mV
+either side of VMID, which has no row, reads wrong where the trip is more than
+5 mV off: at ff all five inputs 5 mV below VMID read high (the inverter trips
+about 10 mV below VMID there), and at ss four of 45 decisions were wrong. What
+the threshold costs the product is the step asymmetry, which the pair bench
+measures on the SAFF inputs themselves.

@@ -298,16 +298,14 @@ settle time, and come with later work.
      - The sample clock pulls the rings toward its harmonics.
      - moderate
      - A pull bench sweeps ring A alone through the nearest harmonic with the
-       clock running. The pulled width is 0.10% at tt and ff and 0.20% at ss,
-       above the 0.05% at which the kickback must be cut. Attempts on the
-       SAFF's own sizes (pair and dummy halved, dummies wider, narrower or
-       unclocked) and a diagnosis with an ideal reference leave it at 0.10%
-       or more where the ring stays in its window: the kick enters through
-       each SAFF input, and the dummy at its present size is near the best
-       cancellation. The cut needs a buffer between ring node and SAFF,
-       not built yet.
-     - pull record (make pull, runs of 2026-12-23; attempts of 2026-12-24);
-       sample_clock_pull pending.
+       clock running. With the SAFF inputs on the ring nodes the pulled width
+       was 0.10% at tt and ff and 0.20% at ss, above the 0.05% at which the
+       kickback must be cut, and no size of the SAFF itself cut it with the
+       ring in its window. Each ring node now reaches its SAFF through an
+       inverter with a gate load beside it; the pulled width is 0 at the
+       three corners, for 26.5 uW more analog power at tt.
+     - pull record (make pull, runs of 2026-12-23 and 2026-12-24, with the
+       attempts); design notes, section on the ring-node buffers.
    * - DR32
      - The sequencer waits 400 ns after each change where the load loop needs
        450 to 1000 ns, and no bench starts from STR low.

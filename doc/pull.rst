@@ -9,6 +9,10 @@ edge of the 20 MHz sample clock, so a ring running near a harmonic of the
 clock is kicked at nearly the same phase of its cycle every 50 ns and can be
 pulled onto the harmonic. A ring so held no longer follows its unit current,
 and the count between two such rings no longer follows their difference.
+Sections 2 and 3 record the pull with the SAFF inputs on the ring nodes and
+the attempts on the SAFF's own sizes; section 4 records it with the inverter
+that now stands between each ring node and its SAFF (design notes, section
+on the ring-node buffers).
 
 The pull bench (``benches/pull.py``, ``make pull``) runs ring A alone on the
 pair rig with the clock running, on the checked numerics (numerics record),
@@ -23,8 +27,8 @@ number of held steps times 0.05%, in percent of the current and so about of
 the frequency. The architecture asks the kickback to be cut where the width
 exceeds 0.05% at any corner.
 
-2 Results
----------
+2 Results with the SAFF inputs on the ring nodes
+------------------------------------------------
 
 ``make pull`` at the three corners (signoff sim pull, 2026-12-23, extracted
 core, pair rig with the ring monitors as their loads, two runs at a time a
@@ -76,22 +80,22 @@ copy of the tree and runs the pull bench (signoff sim pull, runs of
 on the machine). The SAFF carries on each input a kickback dummy, an nfet with
 its gate on the input and its source and drain on the clock, whose channel
 vanishes on the clock's rising edge and returns the charge that the input
-pair's channel draws from the ring node on the same edge. In the product as
-it stands the dummy is W 0.70 L 0.45 and the pair W 0.84 L 0.30.
+pair's channel draws from the ring node on the same edge. In the SAFF the
+dummy is W 0.70 L 0.45 and the pair W 0.84 L 0.30.
 
 =====================================  ======  ============  ========  =====  ============
 SAFF or rig                            Corner  Probes (MHz)  Harmonic  Held   Pulled width
                                                              (MHz)     steps  (%)
 =====================================  ======  ============  ========  =====  ============
-as built (section 2)                   tt      118.7, 123.1  120       2      0.10
+SAFF inputs on the nodes (section 2)   tt      118.7, 123.1  120       2      0.10
 1: pair and dummy at half their area   tt      128.3, 133.1  140       2      0.10
    (pair W 0.42, dummy W 0.42 L 0.36)
 2: SAFF reference on an ideal 0.897 V  tt      118.7, 123.1  120       2      0.10
    source, not on the bias's VMID
 3: no dummies                          tt      129.1, 133.8  140       0      0
-4: dummies as plain gate loads, source tt      121.3, 125.7  120       6      0.30
-   and drain on VSS, W 0.42 L 0.36     ss      83.3, 86.4    80        3      0.15
-                                       ff      119.2, 124.2  120       4      0.20
+4: dummies as plain gate loads,        tt      121.3, 125.7  120       6      0.30
+   source and drain on VSS, W 0.42     ss      83.3, 86.4    80        3      0.15
+   L 0.36                              ff      119.2, 124.2  120       4      0.20
 5: dummies 1.3 times as wide (W 0.91)  tt      115.9, 120.1  120       6      0.30
    dummies 1.6 times as wide (W 1.12)  tt      113.2, 117.4  120       7      0.35
 6: dummies W 0.60                      tt      120.1, 124.6  120       3      0.15
@@ -122,22 +126,69 @@ each ring node and its SAFF, whose threshold must then be VMID's (for
 instance a matched buffer on the reference side) and whose power counts
 against the power target of the next round.
 
-4 Assessment
+4 Results with the ring-node buffers
+------------------------------------
+
+Each ring node now drives one inverter (nfet W 0.42, pfet W 1.10, L 0.15)
+with a like pair beside it as a plain gate load, and the SAFF compares the
+inverter's output with VMID (design notes, section on the ring-node buffers).
+The SAFF's kick lands on the inverter's output and reaches the ring node only
+through the inverter's gate-drain overlap. Before this one, three buffers
+were run on the same bench at tt in scratch copies: one inverter with pfet
+W 0.84 and no load (ring 7% faster, near 130 MHz, swept through 120 MHz at
+IREF scale 0.93), one inverter of twice that width, and two in parallel with
+pfet W 1.10, this last at all three corners; none held a step.
+
+``make pull`` at the three corners on the sampler as built (signoff sim pull,
+runs of 2026-12-24, extracted core, pair rig with the ring monitors as their
+loads, two runs at a time a corner and up to ten on the machine):
+
+======  ==================  ========  =======  =========  =====  ============  =======
+Corner  Probes 0.98, 1.02   Harmonic  Scale    Line step  Held   Pulled width  CPU (s)
+        (MHz)               (MHz)              (MHz)      steps  (%)
+======  ==================  ========  =======  =========  =====  ============  =======
+tt      114.2781, 118.4499  120       1.03486  0.05397    0      0.00          1901
+ss      80.2973, 83.2225    80        0.97593  0.03568    0      0.00          1736
+ff      110.7061, 115.3059  120       1.06082  0.06100    0      0.00          1827
+======  ==================  ========  =======  =========  =====  ============  =======
+
+Ring A at each point, -0.30 to +0.30% in 0.05% steps about the scale (MHz),
+and each step as a fraction of the line's step:
+
+tt
+  119.6772 119.7303 119.7839 119.8396 119.8891 119.9404 119.9976 120.0515
+  120.1044 120.1562 120.2126 120.2625 120.3130;
+  steps 0.98 0.99 1.03 0.92 0.95 1.06 1.00 0.98 0.96 1.04 0.92 0.94
+
+ss
+  79.7865 79.8250 79.8581 79.8903 79.9265 79.9637 80.0064 80.0396
+  80.0748 80.1119 80.1471 80.1817 80.2158;
+  steps 1.08 0.93 0.90 1.01 1.04 1.20 0.93 0.99 1.04 0.99 0.97 0.96
+
+ff
+  119.6743 119.7391 119.8002 119.8606 119.9178 119.9759 120.0427 120.0987
+  120.1614 120.2234 120.2818 120.3486 120.4115;
+  steps 1.06 1.00 0.99 0.94 0.95 1.09 0.92 1.03 1.02 0.96 1.09 1.03
+
+At every corner the ring now passes through the harmonic in steps of 0.90 to
+1.20 times the line's, where on the bare SAFF inputs it jumped onto it and
+crept over 0.10 to 0.20% of current (section 2). No step is held, so the
+pulled width is 0 at tt, ss and ff, below the 0.05% at which the architecture
+asks the kickback to be cut.
+
+5 Assessment
 ------------
 
-The pulled width is 0.10% at tt and ff and 0.20% at ss, above the 0.05% at
-which the architecture asks the kickback into the ring nodes to be cut, at
-every corner. The kickback is not cut yet, so this stays open
-(sample_clock_pull on the pending list). What it means for the product: two
-rings whose free frequencies fall within about 0.1% of a harmonic are both
-held near it, so a unit pair whose difference is below about 0.1 to 0.2% can
-read a count nearer zero than its difference, and the model fitted on pair
-runs must carry the pull or avoid ring frequencies near the harmonics.
-
-The ways open, each a change of the sampler or the ring with its own cost
-(section 3 tried the SAFF's own sizes, none of which cuts the width): a buffer between each ring node and its SAFF (ten buffers on
-slow ring edges draw crowbar current, and the buffer's trip point, not VMID,
-then sets the phase steps); a smaller SAFF input pair (less channel charge,
-more offset, with the SAFF offset at ff already pending); a larger node
-capacitance at a higher stage current (more power, against the power target
-of the next round); or a sample clock kept off the ring's harmonics.
+The kickback into the ring nodes is cut in the circuit: with the ring-node
+buffers the pulled width is 0 at the three corners (section 4), against
+0.10% at tt and ff and 0.20% at ss with the SAFF inputs on the nodes
+(section 2), where no size of the SAFF itself brought it below 0.10% with the
+ring in its window (section 3). The buffers cost the whole circuit 26.5 uW at
+tt (analog power 382.4 against 355.9 uW, reduced arrays, signoff sim top,
+2026-12-24), the ring about 4% of its frequency (pair bench at tt, 116.2
+against 120.6 MHz), and the SAFF threshold's tie to VMID: the SAFF now
+decides at the inverter's trip point, up to 10 mV below VMID at ff, and the
+step asymmetry that this costs is measured by the pair bench on the SAFF
+inputs (design notes). The numerics record's clock-running sweep, which found
+a ring held near 28/5 of the clock on the bare SAFF inputs, is run again on
+the buffered sampler there.

@@ -20,6 +20,9 @@ IREF_UA    = 10.0
 
 RING_A = [f"pa{i}" for i in range(5)]
 RING_B = [f"pb{i}" for i in range(5)]
+# The SAFF inputs: each ring node through the sampler's buffer, inverted.
+SAMPLED_A = [f"xs.ba{i}" for i in range(5)]
+SAMPLED_B = [f"xs.bb{i}" for i in range(5)]
 
 DECK = """* Noriq VCO pair rig, {title}
 
@@ -99,7 +102,8 @@ def deck(title, header, netlist, root, vdd, phases, stop_ns, full=False,
                       [f"QA{i}" for i in range(5)] + [f"QB{i}" for i in range(5)]
                       + [f"MA{i}" for i in range(4)] + [f"MB{i}" for i in range(4)])
     if saved is None:
-        saved = " ".join(["v(vmid)"] + [f"v({node})" for node in RING_A + RING_B])
+        saved = " ".join(["v(vmid)"] + [f"v({node})" for node in
+                                          RING_A + RING_B + SAMPLED_A + SAMPLED_B])
     runs = []
     for name, closed, scale in phases:
         runs.append("\n".join(phase_commands(vdd, closed, scale)))

@@ -43,7 +43,7 @@ The table below lists the figures of the CI run of 2026-12-24 on commit 00fe201 
 | core_stability (drawn core, own configuration) | loop.phase_margin_deg, core fed by two unit-sized sources | at least 60 deg | 68.5 to 71.8 over the three corners (extracted) | | | met, DRC clean, LVS matched |
 | model, logic and flow rows, power goal | | | | | | not built, pending |
 
-The whole run cost 441.2 CPU minutes in 88 minutes of wall time on eight cores against the 140 of architecture section 5.6 (CPU time record, ci_cpu_budget pending). Outside CI, on the same numerics (signoff sim runs of 2026-12-23, records in doc/): ring A alone follows its unit current in 0.1% steps of 0.1064 to 0.1105 MHz with the sample clock held low, 0.031% from a 20 ps reference (numerics record); the sample clock holds a free ring near its harmonics over 0.10% of current at tt and ff and 0.20% at ss, above the 0.05% at which the kickback must be cut; the SAFF's own sizes were tried and none cuts it with the ring in its window, so a buffer between ring node and SAFF is needed and not built yet (pull record, attempts of 2026-12-24, pending); the lock sweep gives Adler estimates of 0.074, 0.065 and 0.090% at imposed differences of 0.1, 0.2 and 1%, and no point locks (lock range record).
+The whole run cost 441.2 CPU minutes in 88 minutes of wall time on eight cores against the 140 of architecture section 5.6 (CPU time record, ci_cpu_budget pending). Outside CI, on the same numerics (signoff sim runs of 2026-12-23, records in doc/): ring A alone follows its unit current in 0.1% steps of 0.1064 to 0.1105 MHz with the sample clock held low, 0.031% from a 20 ps reference (numerics record); with the SAFF inputs on the ring nodes the sample clock held a free ring near its harmonics over 0.10% of current at tt and ff and 0.20% at ss, above the 0.05% at which the kickback must be cut, and no size of the SAFF itself cut it; each ring node now reaches its SAFF through an inverter with a gate load beside it, and ring A passes through the 120 and 80 MHz harmonics with a pulled width of 0 at tt, ss and ff, for 26.5 uW more analog power at tt (pull record, runs of 2026-12-24; design notes); the lock sweep gives Adler estimates of 0.074, 0.065 and 0.090% at imposed differences of 0.1, 0.2 and 1%, and no point locks (lock range record).
 
 No bench runs with device bypass: at the checked step it moves a ring by 0.15 to 0.36%, and by 0.8 to 1.3% even at a tenfold tighter reltol; a 70 ps step would cost 28% less but misses the numerics check's 2% on the differences at more points than 50 ps (numerics record). The corner-crossing record, the pair bench equivalence record and the CPU time record in doc/ list further runs outside CI.
 
