@@ -125,7 +125,7 @@ Three attempts, each recorded:
 1. Simulated time and devices (2026-12-23, section 1): own operating points
    for the pair phases, the ring monitors as their loads in the pair rig, the
    wake from the startup bench, the mismatch dies on reduced arrays. The CI
-   run of 00fe201 cost 441.2 CPU minutes (section 5).
+   run of 00fe201 cost 441.2 CPU minutes (section 5.2).
 2. Coarser numerics (2026-12-24, numerics record section 5): device bypass
    with a tenfold tighter reltol, which would skip the still devices, moves
    the ring 0.8 to 1.3%; a 70 ps step would take 28% off every ring-frequency
@@ -134,16 +134,67 @@ Three attempts, each recorded:
    Neither is taken.
 3. Still devices and the timeline (2026-12-24, section 1): the 126 select
    inverters that reach no device on the reduced runs, 200 ns of each
-   whole-circuit run and 9 ns of each pair phase. The CI run's figure is in
-   section 5.
+   whole-circuit run and 9 ns of each pair phase. The CI run of 10a639c,
+   which also carries the ring-node buffers, cost 372.6 CPU minutes
+   (section 5.1).
 
 The levers left would change the product's rows or its circuit: fewer
 full-array runs, fewer counted samples, or a circuit with fewer still devices
 in the arrays. ci_cpu_budget stays on the pending list with the CI run's
 figure.
 
-5 The CI run
-------------
+5 The CI runs
+-------------
+
+5.1 CI run of 2026-12-24 on 10a639c
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The CI run of 2026-12-24 on 10a639c, with the cuts of attempt 3 and the
+ring-node buffers of the sampler, in a fresh clone with an empty HOME on this
+eight-core machine. A run of the numerics check (two to four ngspice runs)
+shared the machine with it for its first 14 minutes. .ci/run printed:
+
+.. code-block:: text
+
+   ci: signoff/noriq.toml took 372.1 CPU min
+   ci: signoff/noriq_core.toml took 0.3 CPU min
+   ci: sign-off took 4937 s of wall time
+   ci: whole run took 372.6 CPU min
+   real 82m26.4s, user 370m29.9s, sys 2m4.4s (time of the whole .ci/run)
+
+CPU seconds of each bench at each corner from that run's own figures
+(tools/cpu_table.py on its sign-off folder):
+
+=========  ======  ====  ===========  =========  ========
+Bench      Corner  Runs  Longest (s)  Total (s)  Read as
+=========  ======  ====  ===========  =========  ========
+lock       tt         1         1065       1065  cpu_s
+pair       ff        41           57       2034  cpu_s
+pair       ss        41           60       2185  cpu_s
+pair       tt        41           62       2211  cpu_s
+top        ff         3         3059       4773  cpu_s
+top        ss         3         2866       4387  cpu_s
+top        tt         3         3107       4778  cpu_s
+=========  ======  ====  ===========  =========  ========
+
+All runs read: 21433 s (357.2 min); the deck benches (headroom, loop,
+startup) print no CPU figure and are listed as unread, each a run of seconds.
+
+The whole run cost 372.6 CPU minutes, 68.6 fewer than the run of 00fe201
+(section 5.2) and still 2.7 times the 140. The reduced mismatch runs of the
+whole circuit fell from 1530 to 1690 CPU s to 748 to 866 s (attempt 3: the
+still select inverters left out, 200 ns less simulated time, and fewer runs
+sharing the machine while they ran); the three nominal full-array runs cost
+2866 to 3107 s, about 150 CPU minutes together, as before. The ring-node
+buffers cost a whole-circuit run about 18% (reduced arrays at tt, 957 against
+810 CPU s for the tree without them, the two run side by side, signoff sim of
+2026-12-24). On a two-core machine the run would take about 186 minutes.
+Each bench's time-out stays over five times its longest run: the whole
+circuit's 600 minutes against 3107 s, the pair bench's 30 against 62 s and
+the lock bench's 480 against 1065 s.
+
+5.2 CI run of 2026-12-24 on 00fe201
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 The CI run of 2026-12-24 on 00fe201, in a fresh clone with an empty HOME on
 this eight-core machine; a run of the previous commit shared the machine with

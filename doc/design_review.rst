@@ -264,7 +264,8 @@ settle time, and come with later work.
        inverters that reach no device on the reduced runs, 200 ns of each
        whole-circuit run and 9 ns of each pair phase; a coarser step and
        device bypass were tried and fail the numerics check. Three attempts
-       in the CPU time record (ci_cpu_budget pending).
+       in the CPU time record; the CI run of 2026-12-24 on 10a639c cost
+       373 CPU minutes (ci_cpu_budget pending).
      - CPU time record; numerics record section 5; the CPU line of .ci/run;
        ci_cpu_budget pending.
    * - DR27

@@ -121,7 +121,7 @@ again on the 20 ps reference (bench numerics_reference_running, same day):
 step of 0.029 MHz, so the reference holds the ring there too. The held step is
 the sample clock's pull, not the numerics: a free ring is held near a ratio of
 small numbers to the clock (here 28/5) as well as near the harmonics (pull
-record, sample-clock pull pending).
+record; the ring-node buffers have since cut it, section 6).
 
 The pair phases, clock running, reduced arrays (CPU time record), read in three
 windows after release. Frequencies are chosen against reference; differences
@@ -225,3 +225,46 @@ frequencies come within 0.001% of the 0.1% and the differences miss as at
 70 ps. Neither set passes the check as well as 50 ps, so 50 ps stays the
 chosen step, and the 28% that 70 ps would take off every ring-frequency bench
 is not taken (CPU time record).
+
+6 The check again with the ring-node buffers
+--------------------------------------------
+
+Sections 4 and 5 ran with the SAFF inputs on the ring nodes. With each ring
+node reaching its SAFF through an inverter (pull record, section 4) the
+whole check of section 4 was run again: ``make numerics`` with JOBS=4, runs
+of 2026-12-24, extracted core, pair rig with the ring monitors as their
+loads, up to ten ngspice runs on the machine. Ring A alone, window from
+400 ns to 2.4 us after release:
+
+=============  ========================================================  ================  ============
+Set, clock     Ring A at -0.3 .. +0.3% (MHz)                             Mean step (MHz)   Each step / mean
+=============  ========================================================  ================  ============
+20 ps, low     116.1015 116.2037 116.3097 116.4115 116.5175 116.6205      0.1042            0.98 to 1.02
+               116.7269
+50 ps, low     116.0687 116.1728 116.2768 116.3811 116.4842 116.5890      0.1042            0.99 to 1.01
+               116.6938
+50 ps,         107.7051 107.8031 107.8989 107.9953 108.0905 108.1877      0.0966            0.99 to 1.01
+running        108.2845
+=============  ========================================================  ================  ============
+
+With the clock running every step is now 0.99 to 1.01 of the mean, where on
+the bare SAFF inputs one step was held at 0.19 near 28/5 of the clock
+(section 4): the ring now passes 108 MHz as evenly as the held-low ring. The
+running mean step is 7.3% below the clock-low mean of the reference, inside
+the 10%, because the ring runs there at IREF scale 0.92 and so about 7% slower
+and with a smaller step in MHz. The clock-low nominal point reads 0.026%
+below the reference. The two clock-running points run again on the reference
+(-0.2 and -0.1%) agree within 0.027%.
+
+The pair phases agree with the reference within 0.031% in frequency in every
+window, and the unit difference of the 1% skew within 0.0% (50 to 150 ns),
+0.1% (50 to 350 ns) and 0.4% (300 to 600 ns) of itself, inside the 2%. The
+one check missed is the alone difference of the skewed pair in the late
+window, 0.00456 against 0.00531% of the frequency (14% of so small a figure,
+0.0007% of the frequency apart). The pair bench's own window reads the 1%
+difference 4.6% (straight, 0.97871 against 1.02624%) and 4.5% (crossed)
+below the settled window of 300 to 600 ns, the load loop's settling, which
+stays pending (pair window settling).
+
+CPU seconds of these runs: 171 to 244 a point of 2.4 us on the chosen set,
+381 to 456 on the reference (record printed by ``make numerics``).

@@ -135,5 +135,15 @@ ff      0, 0                  1188     0, 0               2492 (CI)
 
 Each run counted 103 samples; CPU with up to twelve runs on the machine.
 
+Since the whole-circuit run starts at the clock's first edge and ends one
+sample after the count (CPU time record, attempt 3), each run counts 101
+samples. The reduced nominal runs on that tree (make top-equivalence,
+2026-12-24, on a749db3) gave count 0 and beat 0 at tt, ss and ff in 737, 683
+and 732 CPU s. With the ring-node buffers the reduced nominal run at tt gave
+count 0 and beat 0 in 957 CPU s (signoff sim, 2026-12-24), and the CI run of
+2026-12-24 on 10a639c gave count 0 and beat 0 on the full arrays at tt, ss
+and ff in 3107, 2866 and 3059 CPU s. The ss and ff reduced runs were not
+repeated with the buffers.
+
 The count and the rings' beat agree within 1 LSB at every corner, as the
 record must show for the mismatch dies to hold the reduced arrays.

@@ -20,30 +20,30 @@ The analog blocks left of the sequencer are transistor level (SKY130, ngspice). 
 
 ## 2 Results
 
-The table below lists the figures of the CI run of 2026-12-24 on commit 00fe201 (`signoff run`), on the one checked set of transient numerics that every bench reading a ring frequency shares (50 ps maximum step, trtol 1, no device bypass, trapezoidal, KLU; numerics record). The VCO pair core is simulated as its extraction (capacitance only) in every bench that holds it; every other block is schematic (junction areas and estimated wire loads). The whole-circuit runs without mismatch hold both full arrays; the mismatch dies of the whole circuit and the pair bench hold the selected units with the other 127 as their lumped load, and the pair rig holds the ring monitors as their loads on the ring nodes (pair bench equivalence record). Mismatch rows use the fixed seeds of 40 dies for the pair bench and of two dies for the whole circuit. The model rows are not built yet.
+The table below lists the figures of the CI run of 2026-12-24 on commit 10a639c (`signoff run`), on the one checked set of transient numerics that every bench reading a ring frequency shares (50 ps maximum step, trtol 1, no device bypass, trapezoidal, KLU; numerics record). The VCO pair core is simulated as its extraction (capacitance only) in every bench that holds it; every other block is schematic (junction areas and estimated wire loads). The whole-circuit runs without mismatch hold both full arrays; the mismatch dies of the whole circuit and the pair bench hold the selected units with the other 127 as their lumped load, and the pair rig holds the ring monitors as their loads on the ring nodes (pair bench equivalence record). Each ring node reaches its SAFF through an inverter (design notes, section on the ring-node buffers); adding those devices changed the draw of each seeded die, so the mismatch dies of this run are not those of earlier runs. Mismatch rows use the fixed seeds of 40 dies for the pair bench and of two dies for the whole circuit. The model rows are not built yet.
 
 | Row | Figure | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| function_tt | top.count_error_lsb, seeds 1 and 2 | at most 2 LSB | 1, 0 |  |  | met |
-| function_corners | top.count_error_lsb, seeds 1 and 2 | at most 2 LSB | 1, 0 | 1, 1 | 0, 0 | met |
-| (count and beat on the same dies) | top.count / top.beat |  | -99 / -98; 48 / 48 | -4 / -3; 64 / 63 | -150 / -150; -1 / -1 |  |
-| function_samples | top.samples | at least 100 | 103 | 103 | 103 | met |
+| function_tt | top.count_error_lsb, seeds 1 and 2 | at most 2 LSB | 0, 1 |  |  | met |
+| function_corners | top.count_error_lsb, seeds 1 and 2 | at most 2 LSB | 0, 1 | 1, 1 | 0, 0 | met |
+| (count and beat on the same dies) | top.count / top.beat |  | -44 / -44; 170 / 171 | 2 / 3; 168 / 169 | -63 / -63; 117 / 117 |  |
+| function_samples | top.samples | at least 100 | 101 | 101 | 101 | met |
 | zero_count | top.count_abs, no mismatch (full arrays) | at most 1 LSB | 0 | 0 | 0 | met |
-| analog_power | top.analog_power_uw | at most 400 uW | 355.9 |  |  | met |
-| unit_pair_sigma | pair.freq_diff_pct, sigma of 40 dies | at least 1% | 1.35 | 1.58 | 1.31 | met |
-| unit_pair_sigma_max (project) | pair.freq_diff_pct, sigma of 40 dies | at most 2.4% | 1.35 | 1.58 | 1.31 | met |
-| vco_offset_sigma_max (project) | pair.ring_offset_pct, sigma of 40 dies | at most 1.2% | 0.97 | 1.49 | 1.08 | missed at ss, pending |
-| step_asymmetry (project) | pair.step_asymmetry, no mismatch | at most 0.1 | 0.039 | 0.013 | 0.061 | met |
-| ring_frequency_min, _max (project) | pair.ring_mhz_min, _max | 80 to 125 MHz | 120.64 to 120.65 | 83.21 to 83.22 | 118.85 to 118.86 | met |
-| systematic_offset | pair.offset_pct, no mismatch | at most 0.05% | 0.0041 | 0.0008 | 0.0073 | met |
-| lock_range (project) | lock.lock_range_pct, Adler estimate at one imposed point of 0.5% | at most 0.1% | 0.052 (0.527% apart alone, 0.525% together) |  |  | met |
+| analog_power | top.analog_power_uw | at most 400 uW | 382.5 |  |  | met |
+| unit_pair_sigma | pair.freq_diff_pct, sigma of 40 dies | at least 1% | 1.35 | 1.54 | 1.32 | met |
+| unit_pair_sigma_max (project) | pair.freq_diff_pct, sigma of 40 dies | at most 2.4% | 1.35 | 1.54 | 1.32 | met |
+| vco_offset_sigma_max (project) | pair.ring_offset_pct, sigma of 40 dies | at most 1.2% | 0.98 | 1.47 | 1.11 | missed at ss, pending |
+| step_asymmetry (project) | pair.step_asymmetry on the SAFF inputs, no mismatch | at most 0.1 | 0.015 | 0.016 | 0.056 | met |
+| ring_frequency_min, _max (project) | pair.ring_mhz_min, _max | 80 to 125 MHz | 116.21 to 116.22 | 81.68 to 81.68 | 112.73 to 112.74 | met |
+| systematic_offset | pair.offset_pct, no mismatch | at most 0.05% | 0.0059 | 0.0024 | 0.0087 | met |
+| lock_range (project) | lock.lock_range_pct, Adler estimate at one imposed point of 0.5% | at most 0.1% | 0.070 (0.519% apart alone, 0.514% together) |  |  | met |
 | headroom | headroom.margin_mv | at least 50 mV |  | 135.2 |  | met |
 | stability | loop.phase_margin_deg | at least 60 deg | 68.5 | 71.1 | 72.5 | met |
 | startup | startup.settle_us | at most 10 us | 1.17 | 1.34 | 1.02 | met |
 | core_stability (drawn core, own configuration) | loop.phase_margin_deg, core fed by two unit-sized sources | at least 60 deg | 68.5 to 71.8 over the three corners (extracted) | | | met, DRC clean, LVS matched |
 | model, logic and flow rows, power goal | | | | | | not built, pending |
 
-The whole run cost 441.2 CPU minutes in 88 minutes of wall time on eight cores against the 140 of architecture section 5.6 (CPU time record, ci_cpu_budget pending). Outside CI, on the same numerics (signoff sim runs of 2026-12-23, records in doc/): ring A alone follows its unit current in 0.1% steps of 0.1064 to 0.1105 MHz with the sample clock held low, 0.031% from a 20 ps reference (numerics record); with the SAFF inputs on the ring nodes the sample clock held a free ring near its harmonics over 0.10% of current at tt and ff and 0.20% at ss, above the 0.05% at which the kickback must be cut, and no size of the SAFF itself cut it; each ring node now reaches its SAFF through an inverter with a gate load beside it, and ring A passes through the 120 and 80 MHz harmonics with a pulled width of 0 at tt, ss and ff, for 26.5 uW more analog power at tt (pull record, runs of 2026-12-24; design notes); the lock sweep gives Adler estimates of 0.074, 0.065 and 0.090% at imposed differences of 0.1, 0.2 and 1%, and no point locks (lock range record).
+The whole run cost 372.6 CPU minutes in 82 minutes of wall time on eight cores against the 140 of architecture section 5.6 (CPU time record, ci_cpu_budget pending). Outside CI, on the same numerics (signoff sim runs of 2026-12-23 and 2026-12-24, records in doc/): with the ring-node buffers ring A alone follows its unit current in 0.1% steps of 0.99 to 1.01 times their mean with the sample clock held low and running, 0.026% from a 20 ps reference (numerics record, section 6); with the SAFF inputs on the ring nodes the sample clock held a free ring near its harmonics over 0.10% of current at tt and ff and 0.20% at ss, above the 0.05% at which the kickback must be cut, and no size of the SAFF itself cut it; each ring node now reaches its SAFF through an inverter with a gate load beside it, and ring A passes through the 120 and 80 MHz harmonics with a pulled width of 0 at tt, ss and ff, for 26.5 uW more analog power at tt (pull record, runs of 2026-12-24; design notes); the lock sweep gives Adler estimates of 0.074, 0.065 and 0.090% at imposed differences of 0.1, 0.2 and 1%, and no point locks (lock range record).
 
 No bench runs with device bypass: at the checked step it moves a ring by 0.15 to 0.36%, and by 0.8 to 1.3% even at a tenfold tighter reltol; a 70 ps step would cost 28% less but misses the numerics check's 2% on the differences at more points than 50 ps (numerics record). The corner-crossing record, the pair bench equivalence record and the CPU time record in doc/ list further runs outside CI.
 
