@@ -106,8 +106,8 @@ the gate-drain overlap.
 
 The SAFF then decides where the node crosses the inverter's trip point, not
 VMID itself. The pfet width sets that point: on the sign-off corner models
-(DC sweep, 2026-12-24) the minimum nfet with a pfet of 0.84, 1.00, 1.10 and
-1.20 um trips 14 and 4 mV below and 1 and 6 mV above VMID at tt, 5, 2, 2 and
+(DC sweep of the schematic inverter, scratch deck, 2026-12-24) the minimum
+nfet with a pfet of 0.84, 1.00, 1.10 and 1.20 um trips 14 and 4 mV below and 1 and 6 mV above VMID at tt, 5, 2, 2 and
 1 mV below at ss, and 39, 23 and 10 mV below and 0.3 mV above at ff. The
 pair bench (signoff sim pair, extracted core, no mismatch, 2026-12-24) gave
 the steps' asymmetry m as below (the first row from the CI run of
@@ -129,13 +129,14 @@ gate load (as built)
 
 The buffer's cost is its crowbar current on the ring's slow edges. Two
 inverters in parallel raised the whole circuit's analog power at tt from
-355.9 to 402.9 uW (reduced arrays, signoff sim top, 2026-12-24), past the
+355.9 to 402.9 uW (extracted core, reduced arrays, signoff sim top,
+2026-12-24), past the
 400 uW of the power row; stacked limiters cut the current but slowed the
 inverter's output so unequally that m reached 0.144 at ff. One inverter with
 a gate load in place of the second halves the crowbar current and keeps the
 node's load. The sampler bench, whose ring nodes have 1 ns edges, draws
 94.7 uW at tt with it against 35.3 uW without buffers and 148.2 uW with two
-inverters (signoff sim sampler, 2026-12-24).
+inverters (schematic, signoff sim sampler, 2026-12-24).
 
 Because the trip point is not VMID, the sampler bench's test of inputs 5 mV
 either side of VMID, which has no row, reads wrong where the trip is more than

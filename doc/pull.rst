@@ -184,9 +184,9 @@ buffers the pulled width is 0 at the three corners (section 4), against
 0.10% at tt and ff and 0.20% at ss with the SAFF inputs on the nodes
 (section 2), where no size of the SAFF itself brought it below 0.10% with the
 ring in its window (section 3). The buffers cost the whole circuit 26.5 uW at
-tt (analog power 382.4 against 355.9 uW, reduced arrays, signoff sim top,
-2026-12-24), the ring about 4% of its frequency (pair bench at tt, 116.2
-against 120.6 MHz), and the SAFF threshold's tie to VMID: the SAFF now
+tt (analog power 382.4 against 355.9 uW, extracted core, reduced arrays,
+signoff sim top, 2026-12-24), the ring about 4% of its frequency (pair
+bench at tt, 116.2 against 120.6 MHz), and the SAFF threshold's tie to VMID: the SAFF now
 decides at the inverter's trip point, up to 10 mV below VMID at ff, and the
 step asymmetry that this costs is measured by the pair bench on the SAFF
 inputs (design notes). The numerics record's clock-running sweep, which found
