@@ -115,15 +115,13 @@ def main():
     # with the other 127 as their load (pair equivalence record).
     mismatch = re.search(r"^\.param\s+MC_MM_SWITCH\s*=\s*1\b", Path(header).read_text(),
                          re.MULTILINE | re.IGNORECASE)
-    if mismatch:
+    # NORIQ_TOP_ARRAYS=reduced is the equivalence record's nominal run.
+    reduced = bool(mismatch) or os.environ.get("NORIQ_TOP_ARRAYS") == "reduced"
+    if reduced:
         arrays = (f".include {ROOT}/benches/array_load.inc\n"
                   f".include {ROOT}/benches/array_reduced.inc")
     else:
         arrays = f".include {ROOT}/spice/noriq_array.spice"
-    if os.environ.get("NORIQ_TOP_ARRAYS") == "reduced":      # the equivalence record's run
-        arrays = (f".include {ROOT}/benches/array_load.inc\n"
-                  f".include {ROOT}/benches/array_reduced.inc")
-    reduced = arrays != f".include {ROOT}/spice/noriq_array.spice"
     # The reduced array takes SELN0 (its selected unit) and SELN1 (the other
     # 127 lumped); lines 2 to 127 reach no device there, so they get no inverter.
     lines = (0, 1) if reduced else range(128)
