@@ -95,8 +95,8 @@ def main():
         t = waves.vector(table, "time")
         vmid = waves.vector(table, "vmid")
         vmid_level.append(vmid[t > start].mean())
-        for ring, nodes, sampled, feeds in (("a", rig.RING_A, rig.SAMPLED_A, ("aa", "ba")),
-                                            ("b", rig.RING_B, rig.SAMPLED_B, ("bb", "ab"))):
+        for ring, nodes, saff_in, feeds in (("a", rig.RING_A, rig.SAFF_IN_A, ("aa", "ba")),
+                                            ("b", rig.RING_B, rig.SAFF_IN_B, ("bb", "ab"))):
             if not set(feeds) & set(closed):
                 continue
             waveforms = [waves.vector(table, node) for node in nodes]
@@ -104,7 +104,7 @@ def main():
                 frequency[name, ring] = waves.ring_frequency(t, waveforms, vmid, *window)
                 # the steps as the SAFF sees them: its buffered inputs against VMID
                 if name == "straight":
-                    inputs = [waves.vector(table, node) for node in sampled]
+                    inputs = [waves.vector(table, node) for node in saff_in]
                     asymmetry.append(waves.step_asymmetry(t, inputs, vmid, *window))
             except ValueError as error:
                 sys.exit(f"pair: ring {ring.upper()} in the {name} phase: {error}")

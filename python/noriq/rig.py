@@ -21,8 +21,8 @@ IREF_UA    = 10.0
 RING_A = [f"pa{i}" for i in range(5)]
 RING_B = [f"pb{i}" for i in range(5)]
 # The SAFF inputs: each ring node through the sampler's buffer, inverted.
-SAMPLED_A = [f"xs.ba{i}" for i in range(5)]
-SAMPLED_B = [f"xs.bb{i}" for i in range(5)]
+SAFF_IN_A = [f"xs.ba{i}" for i in range(5)]
+SAFF_IN_B = [f"xs.bb{i}" for i in range(5)]
 
 DECK = """* Noriq VCO pair rig, {title}
 
@@ -103,7 +103,7 @@ def deck(title, header, netlist, root, vdd, phases, stop_ns, full=False,
                       + [f"MA{i}" for i in range(4)] + [f"MB{i}" for i in range(4)])
     if saved is None:
         saved = " ".join(["v(vmid)"] + [f"v({node})" for node in
-                                          RING_A + RING_B + SAMPLED_A + SAMPLED_B])
+                                          RING_A + RING_B + SAFF_IN_A + SAFF_IN_B])
     runs = []
     for name, closed, scale in phases:
         runs.append("\n".join(phase_commands(vdd, closed, scale)))
