@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from noriq import spice, waves  # noqa: E402
+from noriq import power, spice, waves  # noqa: E402
 
 # EN rises 5 ns after the clock's first rising edge; the run ends one sample
 # after the last counted one, whose count the sequencer has then settled.
@@ -34,13 +34,30 @@ SAMPLED_A = [f"qa{i}" for i in range(5)]
 SAMPLED_B = [f"qb{i}" for i in range(5)]
 CLOCK     = "xdut.xs.clks"
 
+# Per-block power: each analog instance and each device group of the VCO pair
+# draws through its own zero-volt source. The bias line is the rest of the
+# sensed supply, so it holds IREF too.
+INSTANCES = ["XB", "XC", "XV", "XS"]
+CORE_GROUPS = [
+    ("branch_a", r"ia|fa|vpa|vna"),
+    ("branch_b", r"ib|fb|vpb|vnb"),
+    ("stages_a", r"sap\d"),
+    ("stages_b", r"sbp\d"),
+    ("run",      r"runb|runi"),
+]
+SAMPLER_INSTANCES = [f"XS{ring}{k}" for ring in "AB" for k in range(5)] + ["XMA", "XMB"]
+SAMPLER_GROUPS = [
+    ("buffers", r"b[ab]\d"),
+    ("clock",   r"clkb|clks"),
+]
+
 DECK = """* Noriq whole circuit, sequencer in co-simulation
 
 .include {header}
-.include {netlist}
+.include cells_split.spice
 {arrays}
-.include {root}/spice/noriq_sampler.spice
-.include {root}/spice/noriq_analog.spice
+.include sampler_split.spice
+.include analog_split.spice
 .include bridges.inc
 
 * supply, with the IP's own current sensed
@@ -99,6 +116,28 @@ def main():
     bridges = (ROOT / "benches/cosim_bridges.inc").read_text()
     (folder / "bridges.inc").write_text(bridges.replace("{ROOT}", str(ROOT)))
 
+    try:
+        cells, core = power.split_devices(Path(netlist).read_text(), "noriq_vcopair", "VDD",
+                                          CORE_GROUPS)
+        analog, blocks = power.split_instances((ROOT / "spice/noriq_analog.spice").read_text(),
+                                               "noriq_analog", "VDD", INSTANCES)
+        sampler = (ROOT / "spice/noriq_sampler.spice").read_text()
+        sampler, sampler_blocks = power.split_instances(sampler, "noriq_sampler", "VDD",
+                                                        SAMPLER_INSTANCES)
+        sampler, sampler_groups = power.split_devices(sampler, "noriq_sampler", "VDD",
+                                                      SAMPLER_GROUPS)
+    except ValueError as error:
+        sys.exit(f"top: {error}")
+    if set(core) != {group for group, _ in CORE_GROUPS}:
+        sys.exit(f"top: the VCO pair has no device in {sorted({g for g, _ in CORE_GROUPS} - set(core))}")
+    (folder / "cells_split.spice").write_text(cells)
+    (folder / "analog_split.spice").write_text(analog)
+    (folder / "sampler_split.spice").write_text(sampler)
+    sampler_sources = list(sampler_blocks.values()) + list(sampler_groups.values())
+    branches = ([f"i(v.xdut.{source})" for source in blocks.values()]
+                + [f"i(v.xdut.xv.{source})" for source in core.values()]
+                + [f"i(v.xdut.xs.{source})" for source in sampler_sources])
+
     # The run ends a few samples after the last counted one.
     samples = (SYNC_SAMPLES + rtl_parameter("CosimWakeSamples", "rtl/noriq_cosim.sv")
                + rtl_parameter("SettleSamples")
@@ -108,7 +147,7 @@ def main():
     loads = "\n".join(f"XL{name.upper()} {name.upper()} L{name.upper()} VDD VSS noriq_bridge_buf"
                       for name in MONITOR_A + MONITOR_B)
     # The SAFF outputs are kept so that a misread phase code can be found.
-    saved = " ".join(["v(clk)", f"v({CLOCK})", "v(run)", "i(vsense)"]
+    saved = " ".join(["v(clk)", f"v({CLOCK})", "v(run)", "i(vsense)"] + branches
                      + [f"v({n})" for n in RING_A + RING_B + MONITOR_A + MONITOR_B + COUNT
                         + SAMPLED_A + SAMPLED_B])
     # Without mismatch both full arrays; a mismatch die holds the selected unit
@@ -126,7 +165,7 @@ def main():
     # 127 lumped); lines 2 to 127 reach no device there, so they get no inverter.
     lines = (0, 1) if reduced else range(128)
     buffers = "\n".join(f"XBSEL{k} BRIDGE_SEL{k} SELN{k} VDD VSS noriq_bridge_buf" for k in lines)
-    deck = DECK.format(header=header, netlist=netlist, root=ROOT, en_rise=EN_RISE_NS, arrays=arrays,
+    deck = DECK.format(header=header, root=ROOT, en_rise=EN_RISE_NS, arrays=arrays,
                        en_edge=EN_RISE_NS + 1, select=select_lines(), monitor_loads=loads,
                        select_buffers=buffers,
                        control=spice.control(saved, stop_ns))
@@ -138,7 +177,8 @@ def main():
     try:
         figures = waves.top_figures(table, vdd, supply="i(vsense)", clock=CLOCK, run="run",
                                     ring_a=RING_A, ring_b=RING_B, monitor_a=MONITOR_A,
-                                    monitor_b=MONITOR_B, count_bus=COUNT, settle_ns=SETTLE_NS)
+                                    monitor_b=MONITOR_B, count_bus=COUNT, settle_ns=SETTLE_NS,
+                                    branches=branches)
     except waves.NoSamples as error:
         sys.exit(f"top: no counted samples ({error})")
 
@@ -146,6 +186,32 @@ def main():
     print(f"reduced_arrays = {int(reduced)}")
     for name in ("count", "beat", "samples", "count_error_lsb", "count_abs", "analog_power_uw"):
         print(f"{name} = {figures[name]}")
+
+    # per-block power
+    sensed = figures["branch_uw"]
+    block = {name: sensed[f"i(v.xdut.{source})"] for name, source in blocks.items()}
+    group = {name: sensed[f"i(v.xdut.xv.{source})"] for name, source in core.items()}
+    table = {
+        "bias":       figures["analog_power_uw"] - block["XC"] - block["XV"] - block["XS"],
+        "crossing":   block["XC"],
+        "branch_a":   group["branch_a"],
+        "branch_b":   group["branch_b"],
+        "stages_a":   group["stages_a"],
+        "stages_b":   group["stages_b"],
+        "run_buffer": block["XV"] - sum(group[g] for g in ("branch_a", "branch_b",
+                                                            "stages_a", "stages_b")),
+        "sampler":    block["XS"],
+    }
+
+    # sampler detail
+    inner = {name: sensed[f"i(v.xdut.xs.{source})"] for name, source in sampler_blocks.items()}
+    inner.update({name: sensed[f"i(v.xdut.xs.{source})"] for name, source in sampler_groups.items()})
+    table["sampler_saff"] = sum(inner[f"XS{ring}{k}"] for ring in "AB" for k in range(5))
+    table["sampler_monitors"] = inner["XMA"] + inner["XMB"]
+    table["sampler_buffers"] = inner["buffers"]
+    table["sampler_clock"] = inner["clock"]
+    for name, value in table.items():
+        print(f"power_{name}_uw = {value:.2f}")
 
 
 if __name__ == "__main__":

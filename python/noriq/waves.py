@@ -197,8 +197,12 @@ def step_asymmetry(t, nodes, threshold, t_start, t_stop, glitch=0.5e-9):
 # ----------------------------------------------------------------------------
 
 def top_figures(table, vdd, supply, clock, run, ring_a, ring_b,
-                monitor_a, monitor_b, count_bus, settle_ns):
-    """Figures of the whole-circuit run, keyed by figure name."""
+                monitor_a, monitor_b, count_bus, settle_ns, branches=()):
+    """Figures of the whole-circuit run, keyed by figure name.
+
+    Each of branches is a sensed supply current, averaged like the whole
+    supply into branch_uw.
+    """
     t = vector(table, "time")
     half = vdd / 2
 
@@ -236,11 +240,15 @@ def top_figures(table, vdd, supply, clock, run, ring_a, ring_b,
 
     beat = int(steps(ring_a) - steps(ring_b))
 
-    # supply current over the counted periods
-    current = vector(table, supply)
+    # supply currents over the counted periods
     spans = decisions[counted] - decisions[counted - 1]
-    charges = charge(t, current, decisions[counted]) - charge(t, current, decisions[counted - 1])
-    mean_current = charges.sum() / spans.sum()
+
+    def mean(name):
+        current = vector(table, name)
+        charges = charge(t, current, decisions[counted]) - charge(t, current, decisions[counted - 1])
+        return charges.sum() / spans.sum()
+
+    mean_current = mean(supply)
     if mean_current < 0:
         raise ValueError(f"{supply} averages below zero but must be positive into the circuit")
 
@@ -251,6 +259,7 @@ def top_figures(table, vdd, supply, clock, run, ring_a, ring_b,
         "count_error_lsb": abs(count - beat),
         "count_abs":       abs(count),
         "analog_power_uw": vdd * mean_current * 1e6,
+        "branch_uw":       {name: vdd * mean(name) * 1e6 for name in branches},
     }
 
 
