@@ -8,7 +8,7 @@ CONFIG  := signoff/noriq.toml
 
 GENERATED := spice/noriq_array.spice spice/noriq_analog.spice benches/select.inc benches/array_reduced.inc
 
-.PHONY: all generated check-generated test pytest top signoff pair-equivalence numerics pull top-equivalence lock-paths clean
+.PHONY: all generated check-generated test pytest top signoff pair-equivalence numerics pull settle-sweep top-equivalence lock-paths clean
 
 all: generated netlists layout cosim
 
@@ -107,6 +107,13 @@ PULL_CORNERS ?= tt,ss,ff
 pull: all
 	NORIQ_JOBS=$(JOBS) $(SIGNOFF) sim $(CONFIG) pull --corner $(PULL_CORNERS) --samples 0 --out build/pull
 	@grep -H -E '^(probe|harmonic|line|pulled|held|smallest|running)' build/pull/spec/pull/*/command.log
+
+# The settle bench over its sweep of settle times at every corner, from which
+# the sequencer's SettleSamples is chosen (settle record in doc/).
+SETTLE_CORNERS ?= tt,ss,ff
+settle-sweep: all
+	$(SIGNOFF) sim $(CONFIG) settle_sweep --corner $(SETTLE_CORNERS) --samples 0 --out build/settle_sweep
+	@grep -H -E '^(f[ab]_mhz|diff_pct|(fa|fb|diff)_error_[0-9]+_pct|cpu_s) = ' build/settle_sweep/spec/settle_sweep/*/command.log
 
 # The whole-circuit part of the pair equivalence record: the nominal run at
 # each corner on the reduced arrays, against the full-array nominal runs that

@@ -88,12 +88,14 @@ def phase_commands(vdd, closed, iref_scale=1.0):
 
 
 def deck(title, header, netlist, root, vdd, phases, stop_ns, full=False,
-         clock=True, saved=None, first="", settings=None, skew_pct=None, monitors=False):
+         clock=True, saved=None, first="", settings=None, skew_pct=None, monitors=False,
+         body=None):
     """A deck that runs each phase as its own transient from its own operating point.
 
     phases is a list of (name, closed switches, reference scale); each phase
     writes table_<name>.txt with the saved vectors. monitors: the sampler with
-    its whole ring monitors, else with their loads (monitor_load).
+    its whole ring monitors, else with their loads (monitor_load). body, when
+    given, takes the place of the phases' control lines.
     """
     include = root / ("spice/noriq_array.spice" if full else "benches/array_load.inc")
     switches = "\n".join(f"VS{s.upper()} DS{s.upper()} 0 0\nRS{s.upper()} DS{s.upper()} S{s.upper()} 1k"
@@ -115,6 +117,8 @@ def deck(title, header, netlist, root, vdd, phases, stop_ns, full=False,
             raise ValueError("a skewed unit needs the reduced arrays")
         array_lines = (skewed_array_load(root, netlist, skew_pct) + "\n"
                        + array_lines.replace("SELX noriq_array_load\nXAB", "SELX noriq_array_load_skewed\nXAB"))
+    if body is not None:
+        runs = [body]
     control = numerics.control(saved, "\n".join(runs), first=first, settings=settings)
     if monitors:
         sampler, sampler_name = f".include {root}/spice/noriq_sampler.spice", "noriq_sampler"

@@ -60,7 +60,8 @@ def run(folder, name, deck, stop_ns):
 def run_phases(folder, name, deck, phases, stop_ns):
     """Run a deck of one transient a phase; return its tables, log and CPU seconds.
 
-    Each phase writes table_<phase>.txt, and each must reach stop_ns.
+    Each phase writes table_<phase>.txt, and each must reach stop_ns, or its
+    own entry where stop_ns maps phase names to ends.
     """
     path = folder / name
     path.write_text(deck)
@@ -79,7 +80,8 @@ def run_phases(folder, name, deck, phases, stop_ns):
             end = waves.vector(table, "time")[-1]
         except (OSError, ValueError) as error:
             raise RunError(f"no table for phase {phase} of {name}: {error}") from error
-        if end < stop_ns * 1e-9 * 0.999:
-            raise RunError(f"phase {phase} of {name} stopped at {end * 1e9:.1f} ns of {stop_ns} ns")
+        stop = stop_ns[phase] if isinstance(stop_ns, dict) else stop_ns
+        if end < stop * 1e-9 * 0.999:
+            raise RunError(f"phase {phase} of {name} stopped at {end * 1e9:.1f} ns of {stop} ns")
         tables[phase] = table
     return tables, log, cpu
