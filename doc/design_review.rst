@@ -311,8 +311,14 @@ settle time, and come with later work.
      - The sequencer waits 400 ns after each change where the load loop needs
        450 to 1000 ns, and no bench starts from STR low.
      - moderate
-     - Comes with the settle bench; not built here.
-     - not built yet.
+     - A settle bench selects the pair from STR low with the rings stopped
+       and releases them after the settle time; on a 1% unit difference the
+       first six samples read the difference 1.08% off at tt after 400 ns,
+       within 0.59% at every corner after 500 ns and within 0.10% after
+       600 ns (signoff sim, 2026-12-24, extracted core). SettleSamples is 12
+       (600 ns), and the key takes 1.792 ms.
+     - settle_error row (at most 1% at tt, ss and ff); settle time record
+       (make settle-sweep).
 
 Found in the sign-off of this round: on one whole-circuit die at ss (die 2,
 CI run of 2026-12-23 on 6a8dbef) the count locked onto the alias of its step

@@ -22,7 +22,9 @@ module noriq_seq #(
   output logic                sample
 );
 
-  localparam int SettleSamples = 8;
+  // SettleSamples is set from the settle bench's slowest corner with margin
+  // (settle record); the load loops start each key from STR low.
+  localparam int SettleSamples = 12;
   localparam int WindowSamples = 256;
   localparam int LastPair      = 127;
 

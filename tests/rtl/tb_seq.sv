@@ -10,7 +10,7 @@ module tb_seq;
   localparam real RingSteps     = 50.0;
   localparam int  SyncEdges     = 2;
   localparam int  WakeSamples   = 64;
-  localparam int  SettleSamples = 8;
+  localparam int  SettleSamples = 12;
   localparam int  WindowSamples = 256;
   localparam int  Pairs         = 128;
   localparam int  FreeSamples   = 2000;
@@ -253,6 +253,11 @@ module tb_seq;
   initial begin
     qa = ring_code(0);
     qb = ring_code(0);
+
+    // The expected timing below is built from this bench's own copy.
+    if (dut.SettleSamples != SettleSamples)
+      fail($sformatf("the sequencer settles %0d samples, this bench expects %0d",
+                     dut.SettleSamples, SettleSamples));
 
     // decoder table
     for (int code = 0; code < 32; code++) begin
