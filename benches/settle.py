@@ -103,9 +103,9 @@ def read_phase(table, release_ns):
     for ring, nodes in (("a", rig.RING_A), ("b", rig.RING_B)):
         waveforms = [waves.vector(table, node) for node in nodes]
         found[ring] = waves.ring_frequency(t, waveforms, vmid, start, stop)
-    release = np.interp(release_ns * 1e-9, t, waves.vector(table, "ia")), \
-        np.interp(release_ns * 1e-9, t, waves.vector(table, "ib"))
-    return found, release
+    loads = tuple(float(np.interp(release_ns * 1e-9, t, waves.vector(table, node)))
+                  for node in ("ia", "ib"))
+    return found, loads
 
 
 def difference(found):
