@@ -10,10 +10,10 @@
 #            role       type  W      L      nf
 set mos_size {
              load       p     48     6      4
-             copy       p     48     6      4
-             diode      n     12     6      2
+             copy       p     32     12     4
+             diode      n     8      12     2
              follower   n     2      1      1
-             tail       n     2      2      1
+             tail       n     2      4      1
              starvep    p     8      1      2
              starven    n     5      1      2
              inverterp  p     3      0.15   1
@@ -367,6 +367,8 @@ drc off
 
 set cell_load       [cell_of load half up]
 set cell_load_dummy [cell_of load dummy down]
+set cell_copy       [cell_of copy half up]
+set cell_copy_dummy [cell_of copy dummy down]
 set cell_sp         [cell_of starvep stack up]
 set cell_sp_dummy   [cell_of starvep stack_dummy down]
 set cell_sn         [cell_of starven stack down]
@@ -566,18 +568,19 @@ set y 0.0
 proc at {dy} { global y; set y [expr {$y - $dy}]; return $y }
 
 # ABBA with the same pitch in both rows; gates on VP, drains on I or VN
-set load_pitch [expr {[width $cell_load] + $row_gap}]
-set load_dummy_x [expr {1.5 * $load_pitch + ([width $cell_load] + [width $cell_load_dummy]) / 2.0 + $row_gap}]
+set load_pitch [expr {max([width $cell_load], [width $cell_copy]) + $row_gap}]
 set bands {}
-foreach {above below drain order} {C0 C1 I {A B} C1 C2 VN {B A}} {
+foreach {above below drain order cell dummy} [list C0 C1 I {A B} $cell_load $cell_load_dummy \
+                                                  C1 C2 VN {B A} $cell_copy $cell_copy_dummy] {
+    set dummy_x [expr {1.5 * $load_pitch + ([width $cell] + [width $dummy]) / 2.0 + $row_gap}]
     foreach ring $order { track $above.VP$ring VP$ring [at $track_pitch] }
     set gy [at 0.9]
     set row {}
     foreach i {0 1 2 3} ring {A B B A} {
-        lappend row [list [device $cell_load [expr {($i - 1.5) * $load_pitch}] $gy] $ring]
+        lappend row [list [device $cell [expr {($i - 1.5) * $load_pitch}] $gy] $ring]
     }
     lassign [diff_box [lindex $row 0 0]] x1 bottom x2 top
-    set dummies [list [device_top $cell_load_dummy -$load_dummy_x $top] [device_top $cell_load_dummy $load_dummy_x $top]]
+    set dummies [list [device_top $dummy -$dummy_x $top] [device_top $dummy $dummy_x $top]]
     set y [expr {$bottom - 0.3}]
     foreach ring $order { track $below.$drain$ring $drain$ring [at $track_pitch] }
     set rail [at 1.0]

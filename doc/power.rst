@@ -1,0 +1,96 @@
+Analog power
+============
+
+1 Design
+--------
+
+The analog blocks must draw at most 290 uW at tt and 20 MS/s, so that the
+sequencer from the flow, about 90 uW, fits beside them under the
+specification's 400 uW (architecture section 5.5). The whole-circuit bench
+prints the power of each block from the supply current that it draws,
+averaged over the counted samples like the analog_power figure. The bench
+gives each instance of the analog top, each device group of the VCO pair and
+each part of the sampler its own zero-volt source in its copy of the
+netlists, so the circuit is the one signed off. A device of the VCO pair
+that joins VDD to a node of no named group stops the run. The bias line is
+what remains of the sensed supply, so it holds the 10 uA of IREF (18 uW at
+1.8 V).
+
+2 Power by block
+----------------
+
+The table below gives the whole-circuit run at tt without mismatch, reduced
+arrays, on the extracted core (signoff sim top, 2026-12-24), before the
+power work and with the sizes now in the design.
+
+==========================================  ===========  ===========  ======
+Block                                       Before (uW)  Now (uW)     Budget
+==========================================  ===========  ===========  ======
+Bias with IREF, copies and VMID             56.9         43.0         35
+Ring A branch: unit, load loop, mirror      70.4         43.7
+Ring B branch: unit, load loop, mirror      70.4         43.7
+Both branches                               140.8        87.4         95
+Ring A stages                               57.3         57.8
+Ring B stages                               57.3         57.8
+Both rings                                  114.5        115.6        110
+Crossing drivers and RUN buffer             0.0          0.0
+Sampler: SAFF                                            6.3
+Sampler: ring monitors                                   30.0
+Sampler: ring-node buffers                               27.6
+Sampler: clock buffer                                    6.6
+Sampler, monitors and clock buffer          70.2         70.5         50
+Total (analog_power)                        382.4        316.3        290
+==========================================  ===========  ===========  ======
+
+The branches and the bias now meet their budgets. The rings and the sampler
+do not, and the total misses the 290 uW by 26 uW.
+
+3 Changes
+---------
+
+Each ring branch carried the 12 uA unit, a 12 uA copy into the NMOS diode
+and a 12 uA follower tail. The copy is now W 32 um L 12 um (W/L a third of
+the load's, about 4 uA), and the NMOS diode W 8 um L 12 um, so VNA and the
+NMOS starving current are as before. Both have more gate area than before
+(384 and 96 um2 against 288 and 72), so their share of the VCO pair's offset
+does not grow. The follower tail is W 2 um L 4 um, about 6 uA. In the bias
+the copy branch that sets VBNC runs at 2 uA instead of 6 uA (XMC1 L 6 um,
+XMC2 L 1.5 um, XMB L 12 um), with the same gate voltages.
+
+The drawn core follows the schematic. Its copy row now has its own device
+cell, where it had been drawn with the load's cell whatever the copy's size.
+The core is 267.7 um by 105.1 um. With these sizes the core's configuration
+passes DRC and LVS, the load-loop margin on the extracted core is 61.3 to
+65.0 deg over tt, ss and ff (worst at ff), and the pair bench without
+mismatch reads 117.5 MHz and m 0.021 at tt (signoff run and signoff sim,
+2026-12-24).
+
+4 Attempts at 290 uW
+--------------------
+
+The table below lists the three sizings tried, each in a whole-circuit run
+at tt as in section 2 (signoff sim top, 2026-12-24, extracted core).
+
+====================================================  ======  ============================================
+Sizing                                                Power   Other figures
+====================================================  ======  ============================================
+1. Copy W 32 L 8 and diode W 8 L 8 (6 uA), tail 6 uA,  324.7  pair at tt 118.0 MHz, m 0.023; loop margin
+   bias copy branch 2 uA                                       64.4 deg at tt
+2. As 1 with copy and diode at L 12 (4 uA), adopted    316.3  pair at tt 117.5 MHz, m 0.021; loop margin
+                                                               61.3 deg at ff
+3. As 2 with node capacitors 1.4 um (from 1.95) and    306.9  pair 118.7, 90.2 and 86.1 MHz, m 0.091,
+   starving devices at L 1.6 um (from 1)                       0.070 and 0.023 at tt, ss and ff
+====================================================  ======  ============================================
+
+Sizing 3 cut each ring's stages from 57.8 to 49.8 uW, but the slower ring
+edges raised the ring-node buffers from 27.6 to 32.1 uW and the monitors
+from 30.0 to 32.3 uW, so the total fell by only 9.4 uW. Its step asymmetry
+at tt, 0.091, sits next to the 0.1 limit. It was not adopted. It also
+narrowed the ring frequency spread over the corners, which is worth keeping
+in mind for the corner crossings.
+
+The remaining levers are in the sampler. The ring monitors clock four
+flip-flops at the ring frequency, and a divide-by-two stage ahead of the
+Johnson counter would roughly halve their 30 uW. The ring-node buffers draw
+crowbar current on the slow starved edges. Neither was tried here, and the
+290 uW stays open with 316.3 uW as the figure of the design.
