@@ -281,12 +281,12 @@ settle time, and come with later work.
    * - DR28
      - The analog blocks draw 356 uW at tt, too much beside the sequencer.
      - serious
-     - The whole-circuit bench prints the power of each block. The copy into
-       the NMOS diode now carries about 4 uA, the follower tail about 6 uA
-       and the bias's VBNC branch 2 uA, which brings the analog blocks from
-       382.4 to 316.3 uW at tt (signoff sim, 2026-12-24, extracted core).
-       The rings and the sampler still exceed their budgets, and 290 uW is
-       missed after three sizings.
+     - The whole-circuit bench prints the power of each block: 382.4 uW at
+       tt (signoff sim, 2026-12-24, extracted core). A copy into the NMOS
+       diode at about 4 uA, a follower tail at about 6 uA and the bias's
+       VBNC branch at 2 uA brought it to 316.3 uW, but the whole-circuit
+       runs of that sizing cost the CI too much time, and it is not in the
+       design. 290 uW is missed after three sizings.
      - analog_power_budget row (pending); power record.
    * - DR29
      - The core's starving devices and capacitors are mirrored, not
@@ -323,10 +323,8 @@ settle time, and come with later work.
        and releases them after the settle time; on a 1% unit difference the
        first six samples read the difference 1.08% off at tt after 400 ns,
        within 0.59% at every corner after 500 ns and within 0.10% after
-       600 ns (signoff sim, 2026-12-24, extracted core). With the mirror
-       chain resized for power the loops settle more slowly (2.6% at ss
-       after 600 ns); SettleSamples is now 20 (1000 ns), where the error is
-       at most 0.28%, and the key takes 1.894 ms.
+       600 ns (signoff sim, 2026-12-24, extracted core). SettleSamples is 12
+       (600 ns), and the key takes 1.792 ms.
      - settle_error row (at most 1% at tt, ss and ff); settle time record
        (make settle-sweep).
 

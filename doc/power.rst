@@ -20,11 +20,11 @@ what remains of the sensed supply, so it holds the 10 uA of IREF (18 uW at
 ----------------
 
 The table below gives the whole-circuit run at tt without mismatch, reduced
-arrays, on the extracted core (signoff sim top, 2026-12-24), before the
-power work and with the sizes now in the design.
+arrays, on the extracted core (signoff sim top, 2026-12-24), for the sizes in
+the design and for the second sizing of section 4.
 
 ==========================================  ===========  ===========  ======
-Block                                       Before (uW)  Now (uW)     Budget
+Block                                       Design (uW)  Sizing 2     Budget
 ==========================================  ===========  ===========  ======
 Bias with IREF, copies and VMID             56.9         43.0         35
 Ring A branch: unit, load loop, mirror      70.4         43.7
@@ -42,28 +42,33 @@ Sampler, monitors and clock buffer          70.2         70.5         50
 Total (analog_power)                        382.4        316.3        290
 ==========================================  ===========  ===========  ======
 
-The branches and the bias now meet their budgets. The rings and the sampler
-do not, and the total misses the 290 uW by 26 uW.
+The design misses the 290 uW by 92 uW, and sizing 2 by 26 uW.
 
-3 Changes
----------
+3 Sizing 2
+----------
 
-Each ring branch carried the 12 uA unit, a 12 uA copy into the NMOS diode
-and a 12 uA follower tail. The copy is now W 32 um L 12 um (W/L a third of
-the load's, about 4 uA), and the NMOS diode W 8 um L 12 um, so VNA and the
-NMOS starving current are as before. Both have more gate area than before
-(384 and 96 um2 against 288 and 72), so their share of the VCO pair's offset
-does not grow. The follower tail is W 2 um L 4 um, about 6 uA. In the bias
-the copy branch that sets VBNC runs at 2 uA instead of 6 uA (XMC1 L 6 um,
-XMC2 L 1.5 um, XMB L 12 um), with the same gate voltages.
+Each ring branch carries the 12 uA unit, a 12 uA copy into the NMOS diode
+and a 12 uA follower tail. Sizing 2 made the copy W 32 um L 12 um (W/L a
+third of the load's, about 4 uA) and the NMOS diode W 8 um L 12 um, so VNA
+and the NMOS starving current stay as before, with more gate area than
+before (384 and 96 um2 against 288 and 72). The follower tail was W 2 um
+L 4 um, about 6 uA. In the bias the copy branch that sets VBNC ran at 2 uA
+instead of 6 uA (XMC1 L 6 um, XMC2 L 1.5 um, XMB L 12 um). The core's
+configuration passed DRC and LVS, the load-loop margin on the extracted core
+was 61.3 to 65.0 deg over tt, ss and ff, and the pair bench without mismatch
+read 117.5 MHz and m 0.021 at tt and 110.9 MHz and m 0.056 at ff (signoff
+run and signoff sim, 2026-12-24). The load loops settled more slowly, so the
+sequencer's settle had to grow to 20 samples (settle time record).
 
-The drawn core follows the schematic. Its copy row now has its own device
-cell, where it had been drawn with the load's cell whatever the copy's size.
-The core is 267.7 um by 105.1 um. With these sizes the core's configuration
-passes DRC and LVS, the load-loop margin on the extracted core is 61.3 to
-65.0 deg over tt, ss and ff (worst at ff), and the pair bench without
-mismatch reads 117.5 MHz and m 0.021 at tt (signoff run and signoff sim,
-2026-12-24).
+Sizing 2 was run through the whole CI once, in a fresh clone. Its
+whole-circuit runs took about 1.6 times the CPU time of the previous CI at
+tt and ff, and the two mismatch dies at ss more than 5200 CPU s each against
+750 to 870 s before, still running when the CI passed 105 minutes of wall
+time. The cause was not found, and a CI past 120 minutes does not land, so
+the design keeps its former sizes. The layout script keeps one change from
+this work: the copy row is drawn with the copy's own device cell, where it
+had been drawn with the load's cell whatever the copy's size; at the present
+sizes the two cells are the same.
 
 4 Attempts at 290 uW
 --------------------
@@ -76,7 +81,7 @@ Sizing                                                Power   Other figures
 ====================================================  ======  ============================================
 1. Copy W 32 L 8 and diode W 8 L 8 (6 uA), tail 6 uA,  324.7  pair at tt 118.0 MHz, m 0.023; loop margin
    bias copy branch 2 uA                                       64.4 deg at tt
-2. As 1 with copy and diode at L 12 (4 uA), adopted    316.3  pair at tt 117.5 MHz, m 0.021; loop margin
+2. As 1 with copy and diode at L 12 (4 uA)            316.3  pair at tt 117.5 MHz, m 0.021; loop margin
                                                                61.3 deg at ff
 3. As 2 with node capacitors 1.4 um (from 1.95) and    306.9  pair 118.7, 90.2 and 86.1 MHz, m 0.091,
    starving devices at L 1.6 um (from 1)                       0.070 and 0.023 at tt, ss and ff
@@ -93,4 +98,4 @@ The remaining levers are in the sampler. The ring monitors clock four
 flip-flops at the ring frequency, and a divide-by-two stage ahead of the
 Johnson counter would roughly halve their 30 uW. The ring-node buffers draw
 crowbar current on the slow starved edges. Neither was tried here, and the
-290 uW stays open with 316.3 uW as the figure of the design.
+290 uW stays open with 382.4 uW as the figure of the design.

@@ -159,30 +159,15 @@ The sweep costs 532 to 605 CPU s a corner and stays outside the rows.
 5 Settle time with the resized mirror chain
 -------------------------------------------
 
-The power work cut the copy into each NMOS diode to about 4 uA, with more
-gate area on VP, and the follower tail to about 6 uA (power record), and
-the load loops settle more slowly. At 600 ns the settle bench then read the
-difference 0.54% off at tt and 2.6% off at ss, and the ff sweep read 2.9% at
-600 ns, 0.33% at 800 ns and 0.074% at 1000 ns (signoff sim, 2026-12-24,
-build/settle_tt_new, build/settle_ss_new and build/sweep_ff, extracted core).
-The sweeps at tt and ss stopped at their 200 ns phase, where the released
-rings are still too far from their operating point for the bench to read
-an edge order, so they gave no table. SettleSamples is now 20 (1000 ns).
-The settle bench at 1000 ns gives the following (signoff sim, 2026-12-24,
-build/settle20_tt, _ss and _ff, extracted core, runs side by side).
-
-======  ======================  ======================  =======
-Corner  Rings, worse (%)        Difference (%)          CPU (s)
-======  ======================  ======================  =======
-tt      0.017                   0.278                   160.8
-ss      0.021                   0.040                   157.7
-ff      0.0024                  0.074                   145.2
-======  ======================  ======================  =======
-
-The row is met at every corner, and the key takes 1.894 ms. The whole-circuit
-run simulates 600 ns more than with 12 samples. The sweep must still be
-made to stop on a phase that it cannot read as an unread point rather than
-as a failed run, so that the envelope at tt and ss can be recorded.
+A sizing for lower power (copy into each NMOS diode at about 4 uA, follower
+tail at about 6 uA; power record, section 3) slowed the load loops. At
+600 ns the settle bench read the difference 0.54% off at tt and 2.6% off at
+ss, and the ff sweep read 2.9% at 600 ns, 0.33% at 800 ns and 0.074% at
+1000 ns (signoff sim, 2026-12-24, extracted core). At 1000 ns the settle
+bench read 0.278, 0.040 and 0.074% at tt, ss and ff. The sweeps at tt and ss
+stopped at their 200 ns phase, where the released rings are still too far
+from their operating point for the bench to read an edge order. That sizing
+is not in the design, and SettleSamples stays at 12 for the present sizes.
 
 6 Open items
 ------------
@@ -192,5 +177,4 @@ pairs start from loops that held the previous unit, and the crossed half,
 when the sequencer holds it, starts from the other array's unit with a short
 gap between STR and CRS; both are smaller steps than the wake's. The load
 loops will change with the lower mirror-chain and follower currents of the
-power work; with them the settle was set again from the settle bench at
-1000 ns (section 5), without a full sweep at tt and ss.
+power work; section 5 gives what the sizing tried for it needed.

@@ -43,14 +43,6 @@ Area                                 207.7 um x 111.1 um, 23079 um2
 core_stability, extracted            68.5 deg at tt, 68.5 to 71.8 deg over tt, ss and ff (2.3 um node capacitors)
 ===================================  ===========================================
 
-With the mirror chain resized for power (copy W 32 um L 12 um, NMOS diode
-W 8 um L 12 um, follower tail W 2 um L 4 um; power record) the copy row is
-drawn with its own device cell, at the pitch of the wider of the load and
-copy halves. The same configuration then gives no DRC violation, 90 devices
-and 18 ports matched, an area of 267.7 um x 105.1 um (28138 um2) and a
-load-loop margin of 61.3 to 65.0 deg over tt, ss and ff, least at ff
-(``signoff run``, 2026-12-24). The picture above is of this draw.
-
 3 Extracted core in the benches
 -------------------------------
 

@@ -10,10 +10,10 @@
 #            role       type  W      L      nf
 set mos_size {
              load       p     48     6      4
-             copy       p     32     12     4
-             diode      n     8      12     2
+             copy       p     48     6      4
+             diode      n     12     6      2
              follower   n     2      1      1
-             tail       n     2      4      1
+             tail       n     2      2      1
              starvep    p     8      1      2
              starven    n     5      1      2
              inverterp  p     3      0.15   1

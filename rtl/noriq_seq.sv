@@ -24,7 +24,7 @@ module noriq_seq #(
 
   // SettleSamples is set from the settle bench's slowest corner with margin
   // (settle record); the load loops start each key from STR low.
-  localparam int SettleSamples = 20;
+  localparam int SettleSamples = 12;
   localparam int WindowSamples = 256;
   localparam int LastPair      = 127;
 

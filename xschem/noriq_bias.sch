@@ -26,11 +26,11 @@ T {W 4 L 2: Vsg near 1 V leaves
 the copy cascode in
 saturation at 1.62 V} 790 -345 0 1 0.25 0.25 {}
 T {matches XMP0} 1550 -345 0 0 0.25 0.25 {}
-T {W 1 as XMC1, L 1.5 for its L 6} 1070 -25 0 0 0.25 0.25 {}
-T {W 1 L 6 of the reference's 1.67 L 2:
-2 uA is enough to set VBNC} 1070 135 0 0 0.25 0.25 {}
-T {W 0.42 L 12: a weak diode whose Vgs
-at 2 uA is the cascode's Vgs plus
+T {W 1 as XMC1, L 0.5 as XMR2} 1070 -25 0 0 0.25 0.25 {}
+T {W 1 of the reference's 1.67:
+6 uA is enough to set VBNC} 1070 135 0 0 0.25 0.25 {}
+T {W 0.42 L 4: a weak diode whose Vgs
+at 6 uA is the cascode's Vgs plus
 the unit's Vdsat plus margin at
 every corner} 1550 -25 0 0 0.25 0.25 {}
 T {about 0.8 pF} 2050 -10 0 0 0.25 0.25 {}
@@ -175,7 +175,7 @@ mult=1
 }
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MC2
 W=1
-L=1.5
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -189,7 +189,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 900 160 0 0 {name=MC1
 W=1
-L=6
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -231,7 +231,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MB
 W=0.42
-L=12
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

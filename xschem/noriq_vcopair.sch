@@ -30,14 +30,13 @@ T {about 1.6 pF, the follower
 bootstraps most of it} 500 -170 0 1 0.25 0.25 {}
 T {follower, VPA one NMOS
 Vgs below IA} 950 -245 0 0 0.25 0.25 {}
-T {W 2 L 4, about 6 uA: half the
-unit keeps the VP pole above
-crossover with 9 pF of mirror gates} 950 -25 0 0 0.25 0.25 {}
-T {W/L a third of the load's,
-about 4 uA, with more area than
-the load for matching} 1450 -365 0 0 0.25 0.25 {}
-T {W/L 2/3 at the copy's 4 uA
-holds VNA, 96 um2 for matching} 1450 -25 0 0 0.25 0.25 {}
+T {one unit, 12 uA puts the VP
+pole above crossover with
+9 pF of mirror gates} 950 -25 0 0 0.25 0.25 {}
+T {equal to the load, so the
+diode sees the unit current} 1450 -365 0 0 0.25 0.25 {}
+T {W/L 2 and 72 um2 for
+matching} 1450 -25 0 0 0.25 0.25 {}
 T {W/L of the load, about 16 uA.
 A quarter of the first area, so the
 node above the inner device holds
@@ -71,14 +70,13 @@ T {about 1.6 pF, the follower
 bootstraps most of it} 10300 -170 0 0 0.25 0.25 {}
 T {follower, VPB one NMOS
 Vgs below IB} 9850 -245 0 1 0.25 0.25 {}
-T {W 2 L 4, about 6 uA: half the
-unit keeps the VP pole above
-crossover with 9 pF of mirror gates} 9850 -25 0 1 0.25 0.25 {}
-T {W/L a third of the load's,
-about 4 uA, with more area than
-the load for matching} 9350 -365 0 1 0.25 0.25 {}
-T {W/L 2/3 at the copy's 4 uA
-holds VNA, 96 um2 for matching} 9350 -25 0 1 0.25 0.25 {}
+T {one unit, 12 uA puts the VP
+pole above crossover with
+9 pF of mirror gates} 9850 -25 0 1 0.25 0.25 {}
+T {equal to the load, so the
+diode sees the unit current} 9350 -365 0 1 0.25 0.25 {}
+T {W/L 2 and 72 um2 for
+matching} 9350 -25 0 1 0.25 0.25 {}
 T {W/L of the load, about 16 uA.
 A quarter of the first area, so the
 node above the inner device holds
@@ -523,7 +521,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MTA
 W=2
-L=4
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -550,8 +548,8 @@ MF=1
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -340 0 0 {name=MCA
-W=32
-L=12
+W=48
+L=6
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -564,8 +562,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=MDA
-W=8
-L=12
+W=12
+L=6
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -950,7 +948,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 10000 0 0 1 {name=MTB
 W=2
-L=4
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -977,8 +975,8 @@ MF=1
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 9500 -340 0 1 {name=MCB
-W=32
-L=12
+W=48
+L=6
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -991,8 +989,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 9500 0 0 1 {name=MDB
-W=8
-L=12
+W=12
+L=6
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

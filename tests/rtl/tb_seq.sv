@@ -10,7 +10,7 @@ module tb_seq;
   localparam real RingSteps     = 50.0;
   localparam int  SyncEdges     = 2;
   localparam int  WakeSamples   = 64;
-  localparam int  SettleSamples = 20;
+  localparam int  SettleSamples = 12;
   localparam int  WindowSamples = 256;
   localparam int  Pairs         = 128;
   localparam int  FreeSamples   = 2000;

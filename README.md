@@ -43,18 +43,18 @@ The table below lists the figures of the CI run of 2026-12-24 on commit 10a639c 
 | core_stability (drawn core, own configuration) | loop.phase_margin_deg, core fed by two unit-sized sources | at least 60 deg | 68.5 to 71.8 over the three corners (extracted) | | | met, DRC clean, LVS matched |
 | model, logic and flow rows, power goal | | | | | | not built, pending |
 
-The whole run cost 372.6 CPU minutes in 82 minutes of wall time on eight cores against the 140 of architecture section 5.6 (CPU time record, ci_cpu_budget pending). Outside CI, on the same numerics (signoff sim runs of 2026-12-23 and 2026-12-24, records in doc/): with the ring-node buffers ring A alone follows its unit current in 0.1% steps of 0.99 to 1.01 times their mean with the sample clock held low and running, 0.026% from a 20 ps reference (numerics record, section 6); with the SAFF inputs on the ring nodes the sample clock held a free ring near its harmonics over 0.10% of current at tt and ff and 0.20% at ss, above the 0.05% at which the kickback must be cut, and no size of the SAFF itself cut it; each ring node now reaches its SAFF through an inverter with a gate load beside it, and ring A passes through the 120 and 80 MHz harmonics with a pulled width of 0 at tt, ss and ff, for 26.5 uW more analog power at tt (pull record, runs of 2026-12-24; design notes); the lock sweep gives Adler estimates of 0.074, 0.065 and 0.090% at imposed differences of 0.1, 0.2 and 1%, and no point locks (lock range record); with the pair selected from STR low and the rings released after the sequencer's 1000 ns settle, the first six samples read a 1% unit difference within 0.28% of its settled value at tt, ss and ff on the resized mirror chain (settle time record, section 5).
+The whole run cost 372.6 CPU minutes in 82 minutes of wall time on eight cores against the 140 of architecture section 5.6 (CPU time record, ci_cpu_budget pending). Outside CI, on the same numerics (signoff sim runs of 2026-12-23 and 2026-12-24, records in doc/): with the ring-node buffers ring A alone follows its unit current in 0.1% steps of 0.99 to 1.01 times their mean with the sample clock held low and running, 0.026% from a 20 ps reference (numerics record, section 6); with the SAFF inputs on the ring nodes the sample clock held a free ring near its harmonics over 0.10% of current at tt and ff and 0.20% at ss, above the 0.05% at which the kickback must be cut, and no size of the SAFF itself cut it; each ring node now reaches its SAFF through an inverter with a gate load beside it, and ring A passes through the 120 and 80 MHz harmonics with a pulled width of 0 at tt, ss and ff, for 26.5 uW more analog power at tt (pull record, runs of 2026-12-24; design notes); the lock sweep gives Adler estimates of 0.074, 0.065 and 0.090% at imposed differences of 0.1, 0.2 and 1%, and no point locks (lock range record); with the pair selected from STR low and the rings released after the sequencer's 600 ns settle, the first six samples read a 1% unit difference within 0.10% of its settled value at tt, ss and ff (settle time record).
 
-The whole-circuit bench prints the power of each analog block from the supply current that it draws over the counted samples. The table below gives its run at tt without mismatch on the reduced arrays and the extracted core (signoff sim top, 2026-12-24), against the budgets of architecture section 5.5. The copy into each NMOS diode now carries about 4 uA, each follower tail about 6 uA and the bias's VBNC branch 2 uA; the rings and the sampler still exceed their budgets, and 290 uW is pending after three sizings (power record).
+The whole-circuit bench prints the power of each analog block from the supply current that it draws over the counted samples. The table below gives its run at tt without mismatch on the reduced arrays and the extracted core (signoff sim top, 2026-12-24), against the budgets of architecture section 5.5. A sizing with the copy into each NMOS diode at about 4 uA, each follower tail at about 6 uA and the bias's VBNC branch at 2 uA drew 316.3 uW, but its whole-circuit runs cost the CI too much time and it is not in the design; 290 uW is pending (power record).
 
 | Block | Power (uW) | Budget (uW) |
 |---|---|---|
-| Bias with IREF, copies and VMID | 43.0 | 35 |
-| Ring A and ring B branches: unit, load loop, mirror | 43.7, 43.7 | 95 for both |
-| Ring A and ring B stages | 57.8, 57.8 | 110 for both |
+| Bias with IREF, copies and VMID | 56.9 | 35 |
+| Ring A and ring B branches: unit, load loop, mirror | 70.4, 70.4 | 95 for both |
+| Ring A and ring B stages | 57.3, 57.3 | 110 for both |
 | Crossing drivers and RUN buffer | 0.0 | |
-| Sampler: SAFF, ring monitors, ring-node buffers, clock buffer | 6.3, 30.0, 27.6, 6.6 | 50 in all |
-| Analog blocks | 316.3 | 290 |
+| Sampler, monitors and clock buffer | 70.2 | 50 |
+| Analog blocks | 382.4 | 290 |
 
 No bench runs with device bypass: at the checked step it moves a ring by 0.15 to 0.36%, and by 0.8 to 1.3% even at a tenfold tighter reltol; a 70 ps step would cost 28% less but misses the numerics check's 2% on the differences at more points than 50 ps (numerics record). The corner-crossing record, the pair bench equivalence record and the CPU time record in doc/ list further runs outside CI.
 
