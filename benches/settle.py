@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from noriq import numerics, rig, spice, waves  # noqa: E402
+from noriq import numerics, rig, rtl, spice, waves  # noqa: E402
 
 # Timeline of a phase
 # Each phase starts from the product's state during the wake: no unit
@@ -42,14 +42,6 @@ SKEW_PCT = 1.0
 
 SAVED = " ".join(["v(vmid)", "v(ia)", "v(ib)"] + [f"v({node})" for node in rig.RING_A + rig.RING_B])
 
-
-def rtl_parameter(name, source="rtl/noriq_seq.sv"):
-    """A localparam of the RTL, so the bench reads the settle time it judges."""
-    text = (ROOT / source).read_text()
-    found = re.search(rf"localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", text)
-    if not found:
-        sys.exit(f"settle: {name} not found in {source}")
-    return int(found.group(1))
 
 
 def pwl(points):
@@ -112,6 +104,7 @@ def difference(found):
     return 200 * (found["a"] - found["b"]) / (found["a"] + found["b"])
 
 
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--sweep", action="store_true",
@@ -124,7 +117,10 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     # The sequencer's own settle time is always among the phases.
-    chosen_ns = rtl_parameter("SettleSamples") * PERIOD_NS
+    try:
+        chosen_ns = rtl.localparam("SettleSamples") * PERIOD_NS
+    except ValueError as error:
+        sys.exit(f"settle: {error}")
     settles = sorted(set(SWEEP_NS if arguments.sweep else []) | {chosen_ns})
 
     # phases

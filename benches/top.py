@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from noriq import power, spice, waves  # noqa: E402
+from noriq import power, rtl, spice, waves  # noqa: E402
 
 # EN rises 5 ns after the clock's first rising edge; the run ends one sample
 # after the last counted one, whose count the sequencer has then settled.
@@ -90,18 +90,11 @@ XDUT IREF CLK RUN STR CRS QA0 QA1 QA2 QA3 QA4 QB0 QB1 QB2 QB3 QB4
 {control}"""
 
 
-def rtl_parameter(name, source="rtl/noriq_seq.sv"):
-    """A localparam of the RTL, so the run length follows it."""
-    text = (ROOT / source).read_text()
-    found = re.search(rf"localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", text)
-    if not found:
-        sys.exit(f"top: {name} not found in {source}")
-    return int(found.group(1))
-
 
 def select_lines():
     names = [f"SELN{k}" for k in range(128)]
     return "\n".join("+ " + " ".join(names[i:i + 16]) for i in range(0, 128, 16))
+
 
 
 def main():
@@ -126,7 +119,7 @@ def main():
                                                         SAMPLER_INSTANCES)
         sampler, sampler_groups = power.split_devices(sampler, "noriq_sampler", "VDD",
                                                       SAMPLER_GROUPS)
-    except ValueError as error:
+    except (OSError, ValueError) as error:
         sys.exit(f"top: {error}")
     if set(core) != {group for group, _ in CORE_GROUPS}:
         sys.exit(f"top: the VCO pair has no device in {sorted({g for g, _ in CORE_GROUPS} - set(core))}")
@@ -139,9 +132,12 @@ def main():
                 + [f"i(v.xdut.xs.{source})" for source in sampler_sources])
 
     # The run ends a few samples after the last counted one.
-    samples = (SYNC_SAMPLES + rtl_parameter("CosimWakeSamples", "rtl/noriq_cosim.sv")
-               + rtl_parameter("SettleSamples")
-               + COUNTED + SPARE_SAMPLES)
+    try:
+        samples = (SYNC_SAMPLES + rtl.localparam("CosimWakeSamples", "rtl/noriq_cosim.sv")
+                   + rtl.localparam("SettleSamples")
+                   + COUNTED + SPARE_SAMPLES)
+    except ValueError as error:
+        sys.exit(f"top: {error}")
     stop_ns = EN_RISE_NS + PERIOD_NS * samples
 
     loads = "\n".join(f"XL{name.upper()} {name.upper()} L{name.upper()} VDD VSS noriq_bridge_buf"
