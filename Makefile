@@ -8,11 +8,12 @@ CONFIG  := signoff/noriq.toml
 
 GENERATED := spice/noriq_array.spice spice/noriq_analog.spice benches/select.inc benches/array_reduced.inc
 
-.PHONY: all generated check-generated test pytest top signoff pair-equivalence numerics pull settle-sweep top-equivalence lock-paths clean
+.PHONY: all generated check-generated test pytest top signoff pair-equivalence numerics pull settle-sweep top-equivalence lock-paths model model-test model-span unit-draw clean
 
-all: generated netlists layout cosim
+all: generated netlists layout cosim model
 
 include rtl/Makefile.inc
+include model/Makefile.inc
 include xschem/Makefile.inc
 include crossings/Makefile.inc
 include layout/Makefile.inc
@@ -53,7 +54,7 @@ check-generated:
 pytest:
 	PYTHONPATH=python $(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-test: check-generated check-netlists rtl-lint rtl-test pytest
+test: check-generated check-netlists rtl-lint rtl-test model-test pytest
 
 # -----------------------------------------------------------------------------
 # Whole circuit and sign-off
@@ -65,13 +66,13 @@ test: check-generated check-netlists rtl-lint rtl-test pytest
 TOP_OUT := build/top
 TOP_LOG := $(TOP_OUT)/spec/top/tt/command.log
 top: all
-	@echo "top: one whole-circuit run at tt without mismatch, about an hour of CPU time; log in $(TOP_LOG)"
+	@echo "top: one whole-circuit run at tt without mismatch, about a quarter of an hour of CPU time; log in $(TOP_LOG)"
 	$(SIGNOFF) sim $(CONFIG) top --corner tt --samples 0 --out $(TOP_OUT)
 	@grep -E '^(count|beat|samples|count_error_lsb|analog_power_uw|cpu_s) = ' $(TOP_LOG) \
 	  || { echo "top: the run printed no count"; exit 1; }
-	@echo "top: not built yet, so not printed:"
-	@grep -E '^noriq:spec:(model_agreement|response|intra|stream|logic|flow)' signoff/pending \
-	  | sed -e 's/^noriq:spec:/  /'
+	@echo "top: not built yet (signoff/pending):"
+	@unbuilt=$$(grep -E 'not built' signoff/pending | sed -e 's/^noriq:spec://' -e 's/^/  /'); \
+	  if [ -n "$$unbuilt" ]; then echo "$$unbuilt"; else echo "  none"; fi
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
@@ -116,11 +117,24 @@ settle-sweep: all
 	@grep -H -E '^(f[ab]_mhz|diff_pct|(fa|fb|diff)_error_[0-9]+_pct|cpu_s) = ' build/settle_sweep/spec/settle_sweep/*/command.log
 
 # The whole-circuit part of the pair equivalence record: the nominal run at
-# each corner on the reduced arrays, against the full-array nominal runs that
-# the sign-off holds (count and beat within 1 LSB).
+# each corner on both full arrays, against the reduced nominal runs that the
+# sign-off holds (count and beat within 1 LSB). Rerun whenever the arrays,
+# the crossing or the select lines change.
 top-equivalence: all
-	NORIQ_TOP_ARRAYS=reduced $(SIGNOFF) sim $(CONFIG) top --corner tt,ss,ff --samples 0 --out build/top_reduced
-	@grep -H -E '^(count|beat|reduced_arrays|cpu_s) = ' build/top_reduced/spec/top/*/command.log
+	NORIQ_TOP_ARRAYS=full $(SIGNOFF) sim $(CONFIG) top --corner tt,ss,ff --samples 0 --out build/top_full
+	@grep -H -E '^(count|beat|reduced_arrays|cpu_s) = ' build/top_full/spec/top/*/command.log
+
+# The pair model's weights at each corner, read after the load loop has
+# settled and over the whole-circuit count's span from release (model record).
+model-span: all
+	$(SIGNOFF) sim $(CONFIG) model_span --corner tt,ss,ff --samples 0 --out build/model_span
+	@grep -H -E '^(settled|span)_' build/model_span/spec/model_span/*/command.log
+
+# The draw of the kit's models on the unit source, split into its threshold
+# and beta parts, at every corner on two seeds (model record).
+unit-draw: all
+	$(SIGNOFF) sim $(CONFIG) unit_draw --corner tt,ss,ff --samples 2 --out build/unit_draw
+	@grep -H -E '^(sigma|fit|gm_id)' build/unit_draw/spec/unit_draw/*/command.log
 
 clean:
 	rm -rf build

@@ -18,7 +18,13 @@ from noriq import rig, spice, waves  # noqa: E402
 # at the operating point and released at the rig's release time, so no two
 # feeds are ever joined and every phase starts from settled load loops. Each
 # ring is measured over whole clock periods from START_NS after release; the
-# numerics record compares this window with a later, longer one.
+# numerics record compares this window with a later, longer one. A mismatch
+# die runs straight and crossed only, and reads the VCO pair's own offset as
+# half their sum; the nominal run adds each ring alone for the systematic
+# offset. The dies read differences only, so they run with the sample clock
+# held low and each SAFF as its input load, which halves their cost; the
+# nominal run keeps the clock for the step widths and the ring window (pair
+# bench equivalence record).
 #
 #   name       switches closed
 PHASES = [
@@ -74,13 +80,20 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
 
     vdd = float(os.environ["SIGNOFF_VDD"])
-    deck = rig.deck("pair 0 straight, crossed and one ring at a time", header, netlist,
-                    ROOT, vdd, [(name, closed, 1.0) for name, closed in PHASES], STOP_NS,
+    try:
+        die = spice.mismatch(header)
+    except OSError as error:
+        sys.exit(f"pair: {error}")
+    phases = PHASES[:2] if die else PHASES
+    title = "pair 0 straight and crossed" if die else "pair 0 straight, crossed and one ring at a time"
+    deck = rig.deck(title, header, netlist,
+                    ROOT, vdd, [(name, closed, 1.0) for name, closed in phases], STOP_NS,
                     full=full, monitors=arguments.monitors,
+                    clock=not die, saff_loads=die,
                     first=LEAKAGE.replace("{vdd}", str(vdd)) if full else "")
     try:
         tables, log, cpu = spice.run_phases(folder, "pair.sp", deck,
-                                            [name for name, _ in PHASES], STOP_NS)
+                                            [name for name, _ in phases], STOP_NS)
     except spice.RunError as error:
         sys.exit(f"pair: {error}")
 
@@ -90,7 +103,7 @@ def main():
     vmid_level = []
     start = (rig.RELEASE_NS + START_NS) * 1e-9
     window = (start, start + WINDOW_NS * 1e-9)
-    for name, closed in PHASES:
+    for name, closed in phases:
         table = tables[name]
         t = waves.vector(table, "time")
         vmid = waves.vector(table, "vmid")
@@ -114,23 +127,24 @@ def main():
 
     straight = difference(frequency["straight", "a"], frequency["straight", "b"])
     crossed = difference(frequency["crossed", "a"], frequency["crossed", "b"])
-    alone = difference(frequency["alone_a", "a"], frequency["alone_b", "b"])
     running = [value / 1e6 for value in frequency.values()]
 
     print(f"fa_mhz = {frequency['straight', 'a'] / 1e6:.4f}")
     print(f"fb_mhz = {frequency['straight', 'b'] / 1e6:.4f}")
     print(f"fa_crossed_mhz = {frequency['crossed', 'a'] / 1e6:.4f}")
     print(f"fb_crossed_mhz = {frequency['crossed', 'b'] / 1e6:.4f}")
-    print(f"fa_alone_mhz = {frequency['alone_a', 'a'] / 1e6:.4f}")
-    print(f"fb_alone_mhz = {frequency['alone_b', 'b'] / 1e6:.4f}")
     print(f"ring_mhz_min = {min(running):.4f}")
     print(f"ring_mhz_max = {max(running):.4f}")
     print(f"straight_pct = {straight:.5f}")
     print(f"crossed_pct = {crossed:.5f}")
     print(f"freq_diff_pct = {(straight - crossed) / 2:.5f}")
     print(f"vco_offset_pct = {(straight + crossed) / 2:.5f}")
-    print(f"ring_offset_pct = {alone:.5f}")
-    print(f"offset_pct = {abs(alone):.5f}")
+    if not die:
+        alone = difference(frequency["alone_a", "a"], frequency["alone_b", "b"])
+        print(f"fa_alone_mhz = {frequency['alone_a', 'a'] / 1e6:.4f}")
+        print(f"fb_alone_mhz = {frequency['alone_b', 'b'] / 1e6:.4f}")
+        print(f"ring_offset_pct = {alone:.5f}")
+        print(f"offset_pct = {abs(alone):.5f}")
     print(f"step_asymmetry = {max(asymmetry):.4f}")
     print(f"vmid_v = {vmid_level[0]:.4f}")
     if full:

@@ -4,14 +4,15 @@
 # ----------------------------------------------------------------------------
 
 import os
-import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from noriq import power, rtl, spice, waves  # noqa: E402
+import numpy as np  # noqa: E402
+
+from noriq import agreement, characterise, dies, model, power, rtl, spice, waves  # noqa: E402
 
 # EN rises 5 ns after the clock's first rising edge; the run ends one sample
 # after the last counted one, whose count the sequencer has then settled.
@@ -97,11 +98,52 @@ def select_lines():
 
 
 
+def model_count(deck, header, netlist, folder, vdd, temp, read_sample):
+    """The pair model's count on this run's die, jitter off, and its own figures."""
+    bridges = (folder / "bridges.inc").read_text()
+    (folder / "bridges_static.inc").write_text(agreement.static_bridges(bridges, vdd))
+    die_deck = agreement.die_deck(deck, vdd)
+    tables, log, cpu_die = spice.run_phases(folder, "die.sp", die_deck, ["straight", "crossed"],
+                                            agreement.STOP_NS)
+    operating = agreement.read_operating(log)
+    nominal, cpu_nominal = agreement.nominal_units(characterise.nominal_header(header, folder),
+                                                   netlist, folder, operating)
+    dvt_a, beta_a, gm_id = agreement.split(operating, nominal, "a")
+    dvt_b, beta_b, _ = agreement.split(operating, nominal, "b")
+    offset, _ = agreement.ring_offset(tables)
+
+    # the corner's weights, at its own point only
+    points, cpu_weights = characterise.characterise(header, netlist, folder, ROOT, vdd, temp,
+                                                    points=[(vdd, temp)])
+    point = points[0]
+    point.update(gm_id=gm_id, ring_offset_scale=1.0, ring_a_offset=0.0, array_b_offset=0.0,
+                 jitter_ring=0.0)
+    model.write_weights(folder / "weights.txt", [point], 0)
+    die = {name: np.zeros((1, dies.UNITS)) for name in ("dvt_a", "beta_a", "dvt_b", "beta_b")}
+    die["dvt_a"][0, 0], die["beta_a"][0, 0] = dvt_a, beta_a
+    die["dvt_b"][0, 0], die["beta_b"][0, 0] = dvt_b, beta_b
+    die["ring"] = np.array([[offset / 2, -offset / 2]])
+    dies.write(folder / "dies.txt", die)
+    counts, cpu_model = model.run_sequenced(ROOT, folder, "weights.txt", "dies.txt", read_sample)
+
+    return counts[read_sample], {
+        "model_dvt_a_mv":     1e3 * dvt_a,
+        "model_dvt_b_mv":     1e3 * dvt_b,
+        "model_beta_a_pct":   100 * beta_a,
+        "model_beta_b_pct":   100 * beta_b,
+        "model_ring_offset_pct": 100 * offset,
+        "model_f0_mhz":       point["f0_hz"] / 1e6,
+        "model_sensitivity":  point["sensitivity"],
+        "model_cpu_s":        cpu_die + cpu_nominal + cpu_weights + cpu_model,
+    }
+
+
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
 
     cosim = ROOT / "build/cosim/noriq_cosim.vvp"
     if not cosim.is_file():
@@ -146,12 +188,16 @@ def main():
     saved = " ".join(["v(clk)", f"v({CLOCK})", "v(run)", "i(vsense)"] + branches
                      + [f"v({n})" for n in RING_A + RING_B + MONITOR_A + MONITOR_B + COUNT
                         + SAMPLED_A + SAMPLED_B])
-    # Without mismatch both full arrays; a mismatch die holds the selected unit
-    # with the other 127 as their load (pair equivalence record).
-    mismatch = re.search(r"^\.param\s+MC_MM_SWITCH\s*=\s*1\b", Path(header).read_text(),
-                         re.MULTILINE | re.IGNORECASE)
-    # NORIQ_TOP_ARRAYS=reduced is the equivalence record's nominal run.
-    reduced = bool(mismatch) or os.environ.get("NORIQ_TOP_ARRAYS") == "reduced"
+    # Every run holds the selected unit with the other 127 as their load; in
+    # 100 samples only pair 0 is ever selected. NORIQ_TOP_ARRAYS=full gives
+    # both full arrays, the runs of the whole-circuit equivalence record.
+    try:
+        mismatch = spice.mismatch(header)
+    except OSError as error:
+        sys.exit(f"top: {error}")
+    reduced = os.environ.get("NORIQ_TOP_ARRAYS", "reduced") != "full"
+    if mismatch and not reduced:
+        sys.exit("top: the mismatch dies hold the reduced arrays only")
     if reduced:
         arrays = (f".include {ROOT}/benches/array_load.inc\n"
                   f".include {ROOT}/benches/array_reduced.inc")
@@ -163,10 +209,9 @@ def main():
     buffers = "\n".join(f"XBSEL{k} BRIDGE_SEL{k} SELN{k} VDD VSS noriq_bridge_buf" for k in lines)
     deck = DECK.format(header=header, root=ROOT, en_rise=EN_RISE_NS, arrays=arrays,
                        en_edge=EN_RISE_NS + 1, select=select_lines(), monitor_loads=loads,
-                       select_buffers=buffers,
-                       control=spice.control(saved, stop_ns))
+                       select_buffers=buffers, control="")
     try:
-        table, _, cpu = spice.run(folder, "top.sp", deck, stop_ns)
+        table, _, cpu = spice.run(folder, "top.sp", deck + spice.control(saved, stop_ns), stop_ns)
     except spice.RunError as error:
         sys.exit(f"top: {error}")
 
@@ -208,6 +253,19 @@ def main():
     table["sampler_clock"] = inner["clock"]
     for name, value in table.items():
         print(f"power_{name}_uw = {value:.2f}")
+
+    # The model's count on the same die, from the die's own short runs
+    if mismatch:
+        try:
+            modelled, extra = model_count(deck, header, netlist, folder, vdd, temp,
+                                          figures["read_sample"])
+        except (OSError, ValueError, spice.RunError, model.ModelError) as error:
+            sys.exit(f"top: model: {error}")
+        allowed = max(0.05 * abs(figures["count"]), 2)
+        print(f"model_count = {modelled}")
+        print(f"agreement = {abs(modelled - figures['count']) / allowed:.4f}")
+        for name, value in extra.items():
+            print(f"{name} = {value:.5g}")
 
 
 if __name__ == "__main__":

@@ -336,12 +336,83 @@ misreading into the next unwrap; the prediction is now the mean of the run's
 steps, and the sequencer's bench misreads one sample in eleven (failure note
 on the count locked onto the alias of its step). With it the same die counts 64 against a beat of 63.
 
-4 Cases on the plan
+4 Fourth round
+==============
+
+A review of the built circuit against the model, the sequencer and the power
+still to come gave DR33 to DR38. DR33, DR34, DR36 and DR38 are taken with the
+pair model; DR35 and DR37 come with the power row and the redrawn stage rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR33
+     - A die built from threshold shifts alone would miss the transistors if
+       the kit also draws toxe, voff and nfactor on every device.
+     - serious
+     - The model takes a threshold and a beta term for every unit. The
+       whole-circuit die is read from the same netlist and seed, each
+       selected unit's current at two references split into both parts, so
+       whatever the kit drew is held. The device models that the sign-off
+       header includes apply the threshold draw alone: on sixty unit devices
+       a corner the beta part is 0.039 to 0.048%, correlated -0.99 with the
+       threshold, the fit's residue, against 1.86 to 1.87 mV of threshold.
+       The 40-die rows therefore draw the threshold only, and the bench
+       prints the units' sigma with all four slopes beside it.
+     - model record, sections 3 and 4 (make unit-draw, 2026-12-24);
+       model_agreement at every corner; unit_pair_sigma_pct and
+       unit_pair_sigma_all_slopes_pct of the model bench.
+   * - DR34
+     - Weights read 50 to 150 ns after release start the model low, since
+       the load loop settles for about 300 ns.
+     - serious
+     - The model's weights are read after the load loop has settled, from
+       runs of their own, and its first sample falls 25 ns after release.
+       Against a read over the count's own span from release (25 ns to
+       5.05 us), the settled f0 is within 0.35% and s within 1.8% at every
+       corner.
+     - model record, section 5 (make model-span, 2026-12-24);
+       model_agreement.
+   * - DR35
+     - The analog power and the sequencer's flops together miss 400 uW.
+     - serious
+     - Comes with the power row, after the sequencer's own figure exists.
+     - analog_power_budget and the power goal, pending.
+   * - DR36
+     - A model characterised with pair runs would take CI past its time.
+     - serious
+     - The model bench characterises with two short ngspice runs on the pair
+       rig, the clock held low and each SAFF as its input load, and reads
+       one settled window a grid point.
+     - model record, section 6; the CPU lines of .ci/run.
+   * - DR37
+     - The interdigitated stage rows coupled the rings.
+     - moderate
+     - Comes with the redrawn stage rows.
+     - interdigitated_stage_rows, pending.
+   * - DR38
+     - CI ran the pair dies first and the whole circuit last, and would not
+       end within 120 minutes on a slower machine.
+     - serious
+     - The locked rows are reordered so that the whole-circuit runs start
+       first. Every whole-circuit run in CI holds the reduced arrays, and the
+       full-array runs are a make target (make top-equivalence). The pair
+       bench's dies run straight and crossed only, with the clock held low
+       and each SAFF as its input load, and read the VCO pair's own offset
+       as half their sum.
+     - CPU time record, section 6; pair bench equivalence record.
+
+5 Cases on the plan
 ===================
 
-Three of the cases raised on the plan concern circuits and benches. The table
-gives what was built for each and the run that shows it. The fourth case, on
-pooled response figures, comes with the model.
+The cases raised on the plan are listed below with what was built for each
+and the run that shows it.
 
 .. list-table::
    :header-rows: 1
@@ -358,8 +429,9 @@ pooled response figures, comes with the model.
        the supply through 5 ohm rails. On the former stage's schematic core,
        in a sweep with device bypass on, the rings locked at 0.05% and not at
        0.1%. On the extracted core of the resized stage the CI point at 0.5%
-       stays unlocked (ratio 0.976). The
-       stream's pair choice is not built.
+       stays unlocked (ratio 0.976). The pair model runs the stream on the
+       pair and orientation with the largest half count; the sequencer's own
+       choice comes with the rest of the sequencer.
      - pair bench, 40 dies, tt, schematic, 2026-12-23; make lock-sweep at tt,
        schematic core, and the lock bench at tt, extracted core, 2026-12-23
    * - VCO pair offset against the budget
@@ -369,5 +441,15 @@ pooled response figures, comes with the model.
      - pair bench, 40 dies, schematic, 2026-12-23
    * - Unequal phase steps
      - Replica VMID, step widths against the SAFF threshold in the pair bench,
-       and the step_asymmetry row at 0.1. The stream model is not built.
-     - pair bench without mismatch at tt, ss and ff, schematic, 2026-12-23
+       and the step_asymmetry row at 0.1. The pair model quantises each
+       ring's phase on its ten measured step widths at the SAFF inputs.
+     - pair bench without mismatch at tt, ss and ff, schematic, 2026-12-23;
+       model bench at tt, ss and ff (model record)
+   * - Pooled response figures hiding mostly-ones dies (DR15)
+     - Joint entropy is computed within each die over its 127 adjacent
+       pairs and averaged over the 40 dies, and the project row
+       ones_worst_die holds the worst die's fraction of ones within 0.35 to
+       0.65. The VCO pair's own offset, which would make such dies, cancels
+       in each key bit through the crossing, and its sigma is held by the
+       row vco_offset_sigma_max.
+     - model bench at tt, ss and ff (model record, section 5)

@@ -147,3 +147,40 @@ repeated with the buffers.
 
 The count and the rings' beat agree within 1 LSB at every corner, as the
 record must show for the mismatch dies to hold the reduced arrays.
+
+Every whole-circuit run in CI now holds the reduced arrays, the nominal runs
+too: in 100 samples only pair 0 is ever selected. The full-array runs at
+every corner are ``make top-equivalence`` (NORIQ_TOP_ARRAYS=full), to be run
+again whenever the arrays, the crossing or the select lines change. The
+runs above on 10a639c are its latest: full arrays count 0 and beat 0 at
+every corner, as the reduced ones.
+
+7 Mismatch dies with the clock held low
+---------------------------------------
+
+The pair bench's mismatch dies read differences only (the units' difference
+and the VCO pair's own offset), so they run straight and crossed with the
+sample clock held low and each SAFF reduced to its input devices (tail, input
+pair and kickback dummies, with the input pair's drains at VDD as in
+precharge). The nominal run keeps the clock and the whole SAFFs for the step
+widths, the ring window and the systematic offset. With the clock held low
+the SAFF reduction left ring A alone at 116.2223 MHz against 116.2223 MHz
+with whole SAFFs (405 ns transient at tt, 2026-12-24).
+
+The SAFFs come last in the netlist, so the reduction changes the draw of the
+devices after them (the monitor loads) and nothing of the rings, units or
+bias. On the two dies of seeds 1 and 2 at tt (signoff sim, 2026-12-24) the
+figures compare as listed below.
+
+====  ======================  ======================  ======================  ======================
+Seed  freq_diff_pct, clock    freq_diff_pct, held     vco_offset_pct, clock   vco_offset_pct, held
+      running, four phases    low, two phases         running                 low
+====  ======================  ======================  ======================  ======================
+1     -0.68193                -0.68038                -0.17026                -0.20423
+2     0.06492                 0.06535                 0.50813                 0.53078
+====  ======================  ======================  ======================  ======================
+
+The units' difference moves by 0.002% of frequency and the VCO pair's own
+offset by 0.02 to 0.03%, against sigmas of about 1.4% and 1%. A die costs
+23.6 to 25.8 CPU s against 68 to 70 s with four phases and the clock
+running.

@@ -424,3 +424,32 @@ def test_ring_steps_drop_a_kickback_glitch():
     nodes[2][pulse] = VDD - nodes[2][pulse]
     assert list(waves.ring_steps(t, nodes, VDD / 2, release, times)) == list(clean)
     assert list(waves.ring_steps(t, nodes, VDD / 2, release, times, glitch=1e-12)) == list(clean + 2)
+
+
+# ----------------------------------------------------------------------------
+# Step widths
+# ----------------------------------------------------------------------------
+
+PATTERN = np.array([1.10, 0.90, 1.05, 0.95, 1.00, 1.20, 0.80, 1.02, 0.98, 1.00])
+
+
+def test_step_widths_follow_each_step():
+    # Step k ends at the crossing of node k mod 5 and lasts the interval
+    # before it, which the ring's list of steps holds one place earlier.
+    t, nodes = ring_nodes(STEP * np.tile(PATTERN, 7)[:65])
+    widths = waves.step_widths(t, nodes, VDD / 2, 0, t[-1])
+    expected = np.roll(PATTERN, 1) / PATTERN.sum()
+    assert widths == pytest.approx(expected, abs=1e-4)
+    assert widths.sum() == pytest.approx(1.0)
+
+
+def test_step_widths_of_alternate_steps_give_the_asymmetry():
+    t, nodes = ring_nodes(alternate(0.1, 62))
+    widths = waves.step_widths(t, nodes, VDD / 2, 0, t[-1])
+    assert abs(widths[0::2].sum() - widths[1::2].sum()) == pytest.approx(0.1, abs=1e-4)
+
+
+def test_step_widths_need_a_whole_period():
+    t, nodes = ring_nodes(alternate(0.0, 8))
+    with pytest.raises(ValueError):
+        waves.step_widths(t, nodes, VDD / 2, 0, t[-1])

@@ -89,14 +89,17 @@ def phase_commands(vdd, closed, iref_scale=1.0):
 
 def deck(title, header, netlist, root, vdd, phases, stop_ns, full=False,
          clock=True, saved=None, first="", settings=None, skew_pct=None, monitors=False,
-         body=None):
+         body=None, saff_loads=False):
     """A deck that runs each phase as its own transient from its own operating point.
 
     phases is a list of (name, closed switches, reference scale); each phase
     writes table_<name>.txt with the saved vectors. monitors: the sampler with
     its whole ring monitors, else with their loads (monitor_load). body, when
-    given, takes the place of the phases' control lines.
+    given, takes the place of the phases' control lines. saff_loads: each SAFF
+    as its input load (saff_load), for runs with the clock held low.
     """
+    if saff_loads and clock:
+        raise ValueError("the SAFF loads hold only while the clock is low")
     include = root / ("spice/noriq_array.spice" if full else "benches/array_load.inc")
     switches = "\n".join(f"VS{s.upper()} DS{s.upper()} 0 0\nRS{s.upper()} DS{s.upper()} S{s.upper()} 1k"
                          for s in SWITCHES)
@@ -124,6 +127,9 @@ def deck(title, header, netlist, root, vdd, phases, stop_ns, full=False,
         sampler, sampler_name = f".include {root}/spice/noriq_sampler.spice", "noriq_sampler"
     else:
         sampler, sampler_name = sampler_with_loads(root, netlist), "noriq_sampler_loads"
+    if saff_loads:
+        sampler = saff_load(netlist) + "\n" + re.sub(r"\bnoriq_saff\s*$", "noriq_saff_load",
+                                                     sampler, flags=re.MULTILINE | re.IGNORECASE)
     return DECK.format(title=title, header=header, netlist=netlist, root=root,
                        sampler=sampler, sampler_name=sampler_name, arrays_include=include,
                        iref=IREF_UA, arrays=array_lines,
@@ -221,3 +227,31 @@ def sampler_with_loads(root, netlist):
     if renamed != 1 or swapped != 2:
         raise ValueError("noriq_sampler.spice no longer holds one sampler with two monitors")
     return monitor_load(netlist) + "\n" + text
+
+
+# With the clock held low each SAFF sits in precharge: its tail is off and
+# the input pair's drains are at VDD. The ring-node buffer then sees the
+# input device and its kickback dummy, which the load keeps with the tail and
+# the other input; the latch and output stages reach no ring node. The model's
+# characterisation runs on this load, a third of the rig's devices fewer.
+SAFF_KEPT = ("XMTAIL", "XMINP", "XMINN", "XMKP", "XMKN")
+
+
+def saff_load(netlist):
+    """The SAFF's input devices from netlist, as subcircuit noriq_saff_load."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    found = re.findall(r"^\.subckt\s+noriq_saff\s.*?^\.ends\b[^\n]*", text,
+                       re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} definitions of noriq_saff in {netlist}")
+    lines = found[0].splitlines()
+    ports = lines[0].split()[2:]
+    if [p.upper() for p in ports] != ["CLK", "INP", "INN", "Q", "VDD", "VSS"]:
+        raise ValueError(f"noriq_saff has ports {' '.join(ports)}")
+    kept = [line for line in lines if line.split()[0].upper() in SAFF_KEPT]
+    if len(kept) != len(SAFF_KEPT):
+        raise ValueError(f"noriq_saff holds {len(kept)} of its {len(SAFF_KEPT)} input devices")
+    precharged = [re.sub(r"^(\S+\s+)(DP|DN)\b", r"\1VDD", line, flags=re.IGNORECASE)
+                  for line in kept]
+    return "\n".join([f".subckt noriq_saff_load {' '.join(ports)}"] + precharged
+                      + ["RQ Q VSS 1meg", ".ends noriq_saff_load"])

@@ -5,6 +5,7 @@
 import os
 import re
 import subprocess
+from pathlib import Path
 
 from . import numerics, waves
 
@@ -24,6 +25,12 @@ def _ngspice(folder, name, log_name):
         _, status, usage = os.wait4(process.pid, 0)
     text = (folder / log_name).read_text(errors="replace")
     return text, os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime
+
+
+def mismatch(header):
+    """True when the sign-off header draws a mismatch die."""
+    text = Path(header).read_text()
+    return bool(re.search(r"^\.param\s+MC_MM_SWITCH\s*=\s*1\b", text, re.MULTILINE | re.IGNORECASE))
 
 
 class RunError(RuntimeError):

@@ -192,6 +192,32 @@ def step_asymmetry(t, nodes, threshold, t_start, t_stop, glitch=0.5e-9):
     return abs(after_rise - after_fall) / (after_rise + after_fall)
 
 
+def step_widths(t, inputs, threshold, t_start, t_stop, glitch=0.5e-9):
+    """Mean width of each of a ring's ten phase steps, as fractions of a period.
+
+    inputs are the SAFF inputs, each its ring node inverted. Step j ends at
+    the crossing of node j mod 5, which falls first for an even node (the
+    stopped ring holds nodes 0 to 4 at 1, 0, 1, 0, 1), so its input rises.
+    Periods are taken from the first such step 0 in the window.
+    """
+    events = ring_events(t, inputs, threshold, t_start, t_stop, glitch)
+
+    def step(event):
+        _, node, rising = event
+        first = rising == (node % 2 == 0)
+        return node if first else node + RING_STAGES
+
+    starts = [index for index, event in enumerate(events) if step(event) == 2 * RING_STAGES - 1]
+    if not starts or len(events) - starts[0] < 2 * RING_STAGES + 1:
+        raise ValueError("less than one ring period in the window")
+    events = events[starts[0]:]
+    periods = (len(events) - 1) // (2 * RING_STAGES)
+    widths = np.zeros(2 * RING_STAGES)
+    for before, after in zip(events[:2 * RING_STAGES * periods], events[1:2 * RING_STAGES * periods + 1]):
+        widths[step(after)] += after[0] - before[0]
+    return widths / widths.sum()
+
+
 # ----------------------------------------------------------------------------
 # Whole-circuit run
 # ----------------------------------------------------------------------------
@@ -252,8 +278,11 @@ def top_figures(table, vdd, supply, clock, run, ring_a, ring_b,
     if mean_current < 0:
         raise ValueError(f"{supply} averages below zero but must be positive into the circuit")
 
+    read_sample = int(np.count_nonzero((decisions > releases[-1]) & (decisions <= decisions[last])))
+
     return {
         "samples":         len(counted),
+        "read_sample":     read_sample,
         "count":           count,
         "beat":            beat,
         "count_error_lsb": abs(count - beat),

@@ -1,0 +1,145 @@
+Pair model record
+=================
+
+1 Design
+--------
+
+The pair model (``model/noriq_pair_model.sv``) is real-number SystemVerilog.
+The ring that unit u feeds runs at
+
+    f_X = f0(T, V) (1 + s(T, V) (beta_u - w(T, V) dVt_u) + o_X(T, V))
+
+where f0 is the ring frequency of a unit without mismatch, s the ring's
+sensitivity d ln f / d ln I to its unit current, w the unit's gm/Id, and
+dVt_u and beta_u the unit's threshold shift and beta error. o_X holds ring
+X's own mismatch, scaled over the grid with the load's gm/Id. The systematic
+offset is split as the pair bench splits it: half of straight plus crossed
+goes to ring A, and half of straight minus crossed, divided by s, travels
+with array B's units, since the crossing cancels only the first. The sample
+clock's pull is not modelled, because the pull record shows a pulled width
+of 0 at every corner.
+
+Each ring's phase in cycles is f_X times the time since release. It is
+quantised on the ring's ten measured step widths at the SAFF inputs, and the
+node levels follow from the number of steps taken, so the sequencer decodes
+the model's codes as it decodes the transistors'. The first sample falls
+25 ns after release. The model is used in three ways, listed below.
+
+==================  =========================================  ================================
+Use                 Stepping                                   Where
+==================  =========================================  ================================
+agreement           per sample, driven by the RTL sequencer    ``model/noriq_model_seq.sv``
+                    (``rtl/noriq_seq.sv``), jitter off
+40-die response     per half, in closed form: the quantised    ``model/noriq_model_run.sv``
+                    phase difference at the 128th sample
+stream              per decimation interval                    ``model/noriq_model_run.sv``
+==================  =========================================  ================================
+
+The closed form of a half equals the sequencer's unwrap while the beat stays
+within 4.5 steps a sample. The runner counts the halves outside that range
+and prints them as ``halves_beyond_range``. The testbench
+``tests/model/tb_pair_model.sv`` checks the closed form against the
+per-sample model with the RTL sequencer at every sample.
+
+Jitter is drawn with a fixed seed. Each key half adds to each ring a
+Gaussian phase of variance J t, and each stream interval one of variance
+J T, where J is the estimate of section 2. The stream runs on the pair and
+orientation with the largest half count of die 0 at the corner's own supply
+and temperature, at DEC = 0, for 2^20 bits, and writes them to
+``stream.bin`` in the run folder, eight bits a byte with the first bit in
+the MSB.
+
+2 Weights
+---------
+
+The model bench (``benches/model.py``) characterises the corner's process
+through the sign-off header and netlist with mismatch off
+(``python/noriq/characterise.py``). It uses the pair rig with the sample clock
+held low and each SAFF reduced to its input devices, which halves the run's
+cost and left ring A's frequency unchanged to 0.0001 MHz at tt (405 ns
+transient, 2026-12-24). Each of the nine grid points (1.62, 1.8 and
+1.98 V by -40, 27 and 85 C) is one transient from an operating point with RUN
+low. Ring A's unit is 4% wider than ring B's, so one run gives f0 (ring B)
+and s (the log ratio of the two rings over ln 1.04, less the systematic
+straight ratio). The rings are read from 100 to 160 ns after release, when
+the load loop has settled. The whole-circuit bench reads its single point
+from 130 to 220 ns. A second run gives the systematic offset at the corner's
+own point, straight and crossed without the skew.
+
+The weights listed below come from the same runs.
+
+===================  ===================================================================
+Weight               Source
+===================  ===================================================================
+f0, s                ring frequencies after the load loop has settled
+w                    gm/Id of array B's selected unit at the operating point
+step widths          ten crossings of each ring's SAFF inputs against VMID
+J                    ``.noise`` of the gate lines VP and VN at the operating point
+===================  ===================================================================
+
+The ring frequency follows the mean of its PMOS and NMOS starving currents,
+so the fractional frequency noise is y = -wp/2 VP + wn/2 VN, with wp and wn the
+gm/Id of the load and the NMOS diode. Three ``.noise`` runs (VP, VN, and VP
+less VN) give the cross term. J takes y's floor between 1 and 3.2 MHz, where
+the mirror chain's thermal noise dominates, and adds each starving device's
+thermal noise, 4 kT gm / I^2, on its own edges. Flicker noise below the floor
+is left out, so J is low for long intervals and the stream's figures are on
+the safe side. J is an estimate from ``.noise``, since ngspice has no periodic
+noise analysis and its devices are silent in transient.
+
+3 Dies
+------
+
+The 40 dies are drawn in numpy (``python/noriq/dies.py``) from the seed that
+sign-off gives the run. Each die holds a threshold shift and a beta error for
+every unit of both arrays and one offset for each ring.
+
+The kit's per-device mismatch files list four slopes for nfet_01v8 and
+pfet_01v8: vth0, toxe, voff and nfactor. The device models that the sign-off
+header includes apply the threshold draw alone (delvto, with its
+small-geometry factor). This was measured on sixty unit source devices at
+each corner, split into threshold and beta parts from their currents at three
+gate voltages (``make unit-draw``, 2026-12-24, two seeds a corner). The table
+below gives the result.
+
+======  ==================  ==================  ====================
+Corner  Threshold sigma     Beta sigma          Beta against
+        (mV)                (%)                 threshold
+======  ==================  ==================  ====================
+tt      1.862, 1.859        0.046, 0.045        -0.996
+ss      1.872, 1.870        0.040, 0.039        -0.990
+ff      1.855, 1.853        0.048, 0.048        -0.998
+======  ==================  ==================  ====================
+
+The threshold sigma is that of the vth0 slope with its small-geometry factor
+(1.893 mV for W 2 um, L 2 um). The small beta part is fully correlated with
+the threshold, so it is the fit's residue of a threshold shift, not a draw of
+its own. The dies of the rows therefore draw the threshold only, so that the
+model's dies are those that the transistor benches simulate. The bench also
+prints ``unit_pair_sigma_all_slopes_pct``, the units' pair sigma with all four
+slopes, toxe as a beta error and voff and nfactor as threshold shifts, for
+silicon whose mismatch holds those terms.
+
+Each ring's offset is drawn from its mirror and starving devices: d ln f =
+wp dVt(load) - wp/2 (dVt(copy) + dVt(starving PMOS)) - wn/2 (dVt(starving
+NMOS) - dVt(diode)), with each group's area read from the VCO pair netlist.
+The follower and the inverters are left out, so this offset is smaller than
+the pair bench's (section 5). The crossing cancels it in each key bit.
+
+4 Agreement
+-----------
+
+The whole-circuit bench compares the model's count with the transistors' on
+each mismatch die (``python/noriq/agreement.py``). ngspice draws mismatch in
+netlist order, so the die is read from a deck of the same devices in the same
+order, with the sequencer's co-simulation and bridges replaced by plain
+sources and the transistor buffers kept. The unit's and two other devices'
+delvto read the same in both decks (tt, seed 1, 2026-12-24). With the clock
+held low, each selected unit's drain current is read at 10 and 5 uA of
+reference and split into threshold and beta parts against a unit without
+mismatch at the same biases, and the pair runs straight and crossed for the
+rings' own offset, half the sum of the two log ratios, read from 60 to 105 ns
+after release. The model then runs on that die with the RTL sequencer, jitter
+off, and the count is read at the transistors' last counted sample.
+agreement is the difference over the larger of 5% of the transistor count
+and 2 LSB.

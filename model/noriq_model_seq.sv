@@ -1,0 +1,82 @@
+// -----------------------------------------------------------------------------
+// noriq_model_seq.sv  Sequencer around the pair model, for the agreement
+// -----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+// The clock follows the whole-circuit deck, rising at 25 ns and every 50 ns.
+// EN stays low over two falling edges, as the datasheet asks after power-up,
+// and the count is read by decisions after release, so the later EN moves
+// nothing that is compared. The sequencer waits as in its co-simulation
+// wrapper.
+module noriq_model_seq;
+
+  localparam int  WakeSamples = 4;
+  localparam real Period      = 50.0;
+
+  logic         clk = 1'b0;
+  logic         en  = 1'b0;
+  logic [127:0] sel;
+  logic         run;
+  logic         straight;
+  logic         crossed;
+  logic signed [15:0] count;
+  logic         sample;
+  logic   [4:0] qa;
+  logic   [4:0] qb;
+  logic   [3:0] ma;
+  logic   [3:0] mb;
+
+  noriq_seq #(.WakeSamples(WakeSamples)) sequencer (
+    .clk, .en, .qa, .qb, .sel, .run, .straight, .crossed, .count, .sample
+  );
+
+  noriq_pair_model pair (
+    .clk, .run, .straight, .crossed, .sel, .qa, .qb, .ma, .mb
+  );
+
+  // ---------------------------------------------------------------------------
+  // Clock and enable
+  // ---------------------------------------------------------------------------
+
+  initial begin
+    #25.0;
+    forever begin
+      clk = 1'b1;
+      #(Period / 2);
+      clk = 1'b0;
+      #(Period / 2);
+    end
+  end
+
+  initial #130.5 en = 1'b1;
+
+  // ---------------------------------------------------------------------------
+  // Count after each decision
+  // ---------------------------------------------------------------------------
+
+  // The count of decision n settles at the falling edge after it, so it is
+  // read a quarter period later.
+  int decisions = 0;
+  int wanted;
+
+  initial begin
+    if (!$value$plusargs("samples=%d", wanted))
+      $fatal(1, "noriq_model_seq: +samples=N is missing");
+  end
+
+  always @(posedge clk)
+    if (run === 1'b1) begin
+      decisions++;
+      #(Period * 0.75);
+      $display("sample %0d count %0d", decisions, count);
+      if (decisions == wanted)
+        $finish;
+    end
+
+  initial begin
+    #(Period * (wanted + 64) + 100.0);
+    $fatal(1, "noriq_model_seq: %0d decisions after release were not reached", wanted);
+  end
+
+endmodule

@@ -64,14 +64,14 @@ The VCO pair core is drawn in Magic, signed off on its own (DRC, LVS, load-loop 
 
 ## 3 Commands
 
-The first command runs the whole circuit once at the typical corner without mismatch (transistors, sequencer in co-simulation, about an hour of CPU time on the checked numerics) and prints the sequencer's count beside the rings' own beat, then names the figures that are not built yet. The second runs the project's tests.
+The first command runs the whole circuit once at the typical corner without mismatch (transistors, sequencer in co-simulation, the arrays reduced to the selected unit with the other 127 as their load, about a quarter of an hour of CPU time on the checked numerics) and prints the sequencer's count beside the rings' own beat, then names the figures that are not built yet. The second runs the project's tests.
 
 ```
 make top
 make test
 ```
 
-`make signoff` runs every row at every corner, as CI does. Longer runs outside CI, each with its record in doc/: `make numerics` (the transient numerics check), `make pull` (the sample clock's pull on a free ring), `make lock-sweep`, `make pair-equivalence` (reduced against full arrays, and the monitor loads against the whole monitors), `make top-equivalence` (reduced against full arrays in the whole circuit), `make lock-paths` (the lock point without the supply rails and without the sample clock), `make settle-sweep` (the rings' error at release over a sweep of settle times from STR low, from which the sequencer's settle time is set), and `make corner-crossings`.
+`make signoff` runs every row at every corner, as CI does. Longer runs outside CI, each with its record in doc/: `make numerics` (the transient numerics check), `make pull` (the sample clock's pull on a free ring), `make lock-sweep`, `make pair-equivalence` (reduced against full arrays, and the monitor loads against the whole monitors), `make top-equivalence` (the whole circuit on both full arrays at every corner, against the reduced runs of CI), `make lock-paths` (the lock point without the supply rails and without the sample clock), `make settle-sweep` (the rings' error at release over a sweep of settle times from STR low, from which the sequencer's settle time is set), `make model-span` (the pair model's weights read settled and over the whole-circuit count's span), `make unit-draw` (what the kit's models draw on the unit source) and `make corner-crossings`.
 
 ## 4 Tools
 
