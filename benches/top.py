@@ -103,7 +103,8 @@ def model_count(deck, header, netlist, folder, vdd, temp, read_sample):
     bridges = (folder / "bridges.inc").read_text()
     (folder / "bridges_static.inc").write_text(agreement.static_bridges(bridges, vdd))
     die_deck = agreement.die_deck(deck, vdd)
-    tables, log, cpu_die = spice.run_phases(folder, "die.sp", die_deck, ["straight", "crossed"],
+    tables, log, cpu_die = spice.run_phases(folder, "die.sp", die_deck,
+                                            [name for name, _ in agreement.PHASES],
                                             agreement.STOP_NS)
     operating = agreement.read_operating(log)
     nominal, cpu_nominal = agreement.nominal_units(characterise.nominal_header(header, folder),
@@ -262,6 +263,7 @@ def main():
         except (OSError, ValueError, spice.RunError, model.ModelError) as error:
             sys.exit(f"top: model: {error}")
         allowed = max(0.05 * abs(figures["count"]), 2)
+        print(f"read_sample = {figures['read_sample']}")
         print(f"model_count = {modelled}")
         print(f"agreement = {abs(modelled - figures['count']) / allowed:.4f}")
         for name, value in extra.items():

@@ -1,12 +1,15 @@
 CPU time record
 ===============
 
-Architecture section 5.6 budgets the whole .ci/run at 180 CPU minutes, of
-which the transistor benches may now take 140, so that a two-core machine
-ends within 120 minutes. .ci/run prints the CPU minutes of each ``signoff
-run`` and of the whole run from its own rusage. This record gives what the
-benches cost on the checked numerics (numerics record), where the time goes,
-and what the cuts took off. The 140-minute mark is not met.
+Architecture section 5.6 now budgets the whole .ci/run at 250 CPU minutes as
+printed on the developer's machine and 100 minutes of wall time on eight
+cores, so that a machine three times slower per run still ends within CI's
+120 minutes; the former mark of 180 minutes for a two-core machine is out of
+reach on the specification's rows after three recorded attempts (section 4).
+.ci/run prints the CPU minutes of each ``signoff run`` and of the whole run
+from its own rusage, and the whole run's wall time. This record gives what
+the benches cost on the checked numerics (numerics record), where the time
+goes, and what the cuts took off.
 
 1 Cuts taken
 ------------

@@ -60,8 +60,11 @@ cost and left ring A's frequency unchanged to 0.0001 MHz at tt (405 ns
 transient, 2026-12-24). Each of the nine grid points (1.62, 1.8 and
 1.98 V by -40, 27 and 85 C) is one transient from an operating point with RUN
 low. Ring A's unit is 4% wider than ring B's, so one run gives f0 (ring B)
-and s (the log ratio of the two rings over ln 1.04, less the systematic
-straight ratio). The rings are read from 100 to 160 ns after release, when
+and s, the log ratio of the two rings, less the systematic straight ratio,
+over the log ratio of the two units' currents at the operating point. The
+currents are read because the kit's threshold depends on W: at ss the wider
+unit carries 4.6% more current, at tt 4.3%, and s taken over ln 1.04 read
+about 14% high at ss (failure note on the model's sensitivity). The rings are read from 100 to 160 ns after release, when
 the load loop has settled. The whole-circuit bench reads its single point
 from 130 to 220 ns. A second run gives the systematic offset at the corner's
 own point, straight and crossed without the skew.
@@ -137,9 +140,91 @@ sources and the transistor buffers kept. The unit's and two other devices'
 delvto read the same in both decks (tt, seed 1, 2026-12-24). With the clock
 held low, each selected unit's drain current is read at 10 and 5 uA of
 reference and split into threshold and beta parts against a unit without
-mismatch at the same biases, and the pair runs straight and crossed for the
-rings' own offset, half the sum of the two log ratios, read from 60 to 105 ns
-after release. The model then runs on that die with the RTL sequencer, jitter
-off, and the count is read at the transistors' last counted sample.
+mismatch at the same gate voltage and at the mean of the two units' drain
+voltages, so that the cascodes' share of the difference stays in the units'
+parts. Then the pair runs straight and crossed from release, and the rings'
+own offset is half the sum of the two log ratios, each ring read over eight
+periods from 30 ns after release. Eight periods are one cycle of the ring
+monitor, whose state moves each period's length in a pattern of eight: over
+100 ns windows of time the difference read up to 0.15% off. The model then
+runs on that die with the RTL sequencer, jitter off, and the count is read
+at the transistors' last counted sample.
 agreement is the difference over the larger of 5% of the transistor count
 and 2 LSB.
+
+5 Results
+---------
+
+The model bench was run at tt, ss and ff on the sign-off seeds 1 and 2
+(signoff sim, 2026-12-24, on the tree of commit 0a55a4b; extracted VCO pair
+core, other blocks schematic). Every figure below comes from the model. The
+response rows read the 40 dies at enrollment (1.8 V, 27 C), and intra_hd is
+the worst of the grid's points and a second read at enrollment, each point's
+mean over the 40 dies.
+
+======================  ==============  ==============  ==============  ==============
+Figure                  Limit           tt              ss              ff
+======================  ==============  ==============  ==============  ==============
+inter_hd                0.45 to 0.55    0.4988, 0.5019  0.4991, 0.5017  0.4990, 0.5016
+ones                    0.45 to 0.55    0.5088, 0.5115  0.5082, 0.5111  0.5090, 0.5109
+joint_entropy (bit)     at least 1.9    1.9822, 1.9799  1.9826, 1.9804  1.9822, 1.9800
+ones_worst_die          0.35 to 0.65    0.6172, 0.6172  0.6172, 0.6172  0.6172, 0.6172
+intra_hd                at most 0.15    0.0055, 0.0039  0.0055, 0.0049  0.0039, 0.0051
+stream_rate_bps         at least 1000   1220.7          1220.7          1220.7
+block_entropy (bit)     at least 7.95   7.9988, 7.9986  7.9986, 7.9986  7.9986, 7.9983
+autocorr_max            at most 0.005   0.0018, 0.0023  0.0020, 0.0019  0.0023, 0.0017
+======================  ==============  ==============  ==============  ==============
+
+The corner weights behind them are listed below, with the units' pair sigma
+that the model's dies give and the pair bench's 40-die figure of the CI run
+of 2026-12-24 on 10a639c beside it.
+
+=====================================  ========  ========  ========
+Weight or figure                       tt        ss        ff
+=====================================  ========  ========  ========
+f0 (MHz)                               116.06    81.60     112.63
+s                                      1.037     1.092     1.062
+unit gm/Id (1/V)                       5.48      6.46      4.90
+pair jitter per interval, DEC 0        11.9      8.3       10.9
+(steps)
+ring offset sigma, each ring (%)       0.60      0.60      0.61
+units' pair sigma, model dies (%)      1.52      1.89      1.40
+units' pair sigma, all four slopes     3.17      3.93      2.91
+(%)
+units' pair sigma, pair bench (%)      1.35      1.54      1.32
+=====================================  ========  ========  ========
+
+The model's units' sigma is 6 to 23% above the pair bench's. The pair bench
+reads each ring 50 to 150 ns after release, about 4.6% low on a difference
+(numerics record, section 6), and the sigma of 40 dies carries a sampling
+error of about 11%, while the model's figure pools 5120 pairs. With all four
+of the kit's slopes, voff alone would double the units' sigma; the sign-off's
+device models do not draw it (section 3).
+
+The pair jitter of 8 to 12 steps per interval at DEC 0 is well above the
+1.5 steps that the stream needs, so block entropy and autocorrelation stay
+near their ideal values. The estimate counts the mirror chain's thermal floor
+and the starving devices, and leaves out flicker noise.
+
+The weights read settled against a read over the whole-circuit count's own
+span from release, 25 ns to 5.05 us, are listed below (make model-span, one
+run a corner without mismatch, 2026-12-24).
+
+======  ==============================  ==============================
+Corner  f0 (MHz): settled, span         s: settled, span
+======  ==============================  ==============================
+tt      116.125, 116.380                1.0463, 1.0427
+ss      81.728, 81.766                  1.0798, 1.0984
+ff      112.622, 113.013                1.0939, 1.0739
+======  ==============================  ==============================
+
+The settled f0 is within 0.35% and s within 1.8% of the read over the
+count's span at every corner, inside the agreement's 5%.
+
+6 Run time
+----------
+
+A model bench run cost 150 to 165 CPU s with six to nine simulations on
+the machine (signoff sim, 2026-12-24): 132 to 146 s in the two ngspice runs
+and 18 to 19 s in the model's own run, most of it the 2^20 stream
+intervals. The nine grid points cost about 13 s each.

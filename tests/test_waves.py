@@ -453,3 +453,11 @@ def test_step_widths_need_a_whole_period():
     t, nodes = ring_nodes(alternate(0.0, 8))
     with pytest.raises(ValueError):
         waves.step_widths(t, nodes, VDD / 2, 0, t[-1])
+
+
+def test_frequency_over_whole_periods():
+    # Steps of 1.2, 0.8, ... repeat every two steps; ten steps are 10 ns.
+    t, nodes = ring_nodes(alternate(0.2, 100))
+    assert waves.ring_frequency_periods(t, nodes, VDD / 2, 2.5e-9, 8) == pytest.approx(100e6, rel=1e-6)
+    with pytest.raises(ValueError):
+        waves.ring_frequency_periods(t, nodes, VDD / 2, 2.5e-9, 10)

@@ -7,7 +7,8 @@
 # co-simulation and bridges give way to plain sources, and the transistor
 # buffers behind them stay. With the sample clock held low, each selected
 # unit's drain current is read at two references, and the pair runs straight
-# and crossed from release for the rings' own offset.
+# and crossed from release for the rings' own offset, half the sum of the two
+# log ratios.
 
 import math
 import re
@@ -17,9 +18,15 @@ from . import numerics, spice, waves
 
 REFERENCES_UA = (10.0, 5.0)
 RELEASE_NS    = 5
-SETTLE_NS     = 100
-WINDOW_NS     = 60
-STOP_NS       = RELEASE_NS + SETTLE_NS + WINDOW_NS + 6
+
+# Each ring is read over eight periods, one cycle of its monitor, from 30 ns
+# after release; eight periods of the slowest ring in the window (80 MHz)
+# take 100 ns.
+START_NS      = 30
+PERIODS       = 8
+STOP_NS       = RELEASE_NS + START_NS + 110 + 6
+
+PHASES = [("straight", True), ("crossed", False)]
 
 UNITS = {"a": "xdut.xaa.xr.xu", "b": "xdut.xab.xr.xu"}
 RING_A = [f"xdut.pa{i}" for i in range(5)]
@@ -71,7 +78,7 @@ def die_deck(top_deck, vdd):
                       f"echo \"ref {reference:g} unit_{ring}_vd = $&drain_{ring}\""]
         lines += ["let gate = v(xdut.vbn)", f"echo \"ref {reference:g} vbn = $&gate\"", "destroy"]
     lines.append(f"alter iref dc = {REFERENCES_UA[0]}u")
-    for name, straight in (("straight", True), ("crossed", False)):
+    for name, straight in PHASES:
         lines += [f"alter vbstr dc = {vdd if straight else 0}",
                   f"alter vbcrs dc = {0 if straight else vdd}",
                   numerics.transient(STOP_NS), f"wrdata table_{name}.txt {saved}", "destroy all"]
@@ -121,9 +128,13 @@ def nominal_units(header, netlist, folder, operating):
     """Drain current and gm of a unit without mismatch at each read bias."""
     card = unit_device(netlist)
     devices, prints = [], []
+    # Both units are held to one nominal at the mean of their drain voltages,
+    # so the cascodes' own share of the difference, through each source's
+    # drain voltage, stays in the units' parts.
     for index, (reference, ring) in enumerate((r, g) for r in REFERENCES_UA for g in "ab"):
+        drain = (operating[reference, "unit_a_vd"] + operating[reference, "unit_b_vd"]) / 2
         devices += [f"VG{index} G{index} 0 {operating[reference, 'vbn']:.9g}",
-                    f"VD{index} D{index} 0 {operating[reference, f'unit_{ring}_vd']:.9g}",
+                    f"VD{index} D{index} 0 {drain:.9g}",
                     f"XM{index} D{index} G{index} 0 0 {card}"]
         prints += [f"echo \"nominal {index} id = $&@m.xm{index}.msky130_fd_pr__nfet_01v8[id]\"",
                    f"echo \"nominal {index} gm = $&@m.xm{index}.msky130_fd_pr__nfet_01v8[gm]\""]
@@ -161,15 +172,14 @@ def split(operating, nominal, ring):
 
 def ring_offset(tables):
     """The die's rings' own offset, half of straight plus crossed (log ratio)."""
-    start = (RELEASE_NS + SETTLE_NS) * 1e-9
-    window = (start, start + WINDOW_NS * 1e-9)
+    start = (RELEASE_NS + START_NS) * 1e-9
     ratio = {}
-    for name in ("straight", "crossed"):
+    for name, _ in PHASES:
         table = tables[name]
         t = waves.vector(table, "time")
         threshold = waves.vector(table, "xdut.vmid")
-        a = [waves.vector(table, node) for node in RING_A]
-        b = [waves.vector(table, node) for node in RING_B]
-        ratio[name] = math.log(waves.ring_frequency(t, a, threshold, *window)
-                               / waves.ring_frequency(t, b, threshold, *window))
+        frequency = [waves.ring_frequency_periods(t, [waves.vector(table, node) for node in ring],
+                                                  threshold, start, PERIODS)
+                     for ring in (RING_A, RING_B)]
+        ratio[name] = math.log(frequency[0] / frequency[1])
     return (ratio["straight"] + ratio["crossed"]) / 2, ratio

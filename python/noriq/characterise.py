@@ -42,7 +42,8 @@ WHITE_BAND  = (1e6, 3.2e6)
 BOLTZMANN   = 1.380649e-23
 GAMMA       = 1.0
 
-UNIT = "@m.xab.xu.xms.msky130_fd_pr__nfet_01v8"
+UNIT   = "@m.xab.xu.xms.msky130_fd_pr__nfet_01v8"
+SKEWED = "@m.xaa.xu.xms.msky130_fd_pr__nfet_01v8"
 
 SAVED = " ".join(["v(vmid)"] + [f"v({node})" for node in rig.RING_A + rig.RING_B
                                  + rig.SAFF_IN_A + rig.SAFF_IN_B])
@@ -105,6 +106,7 @@ def body(points, load, diode, stop):
             "op",
             f"echo \"point {index} unit_gm = $&{UNIT}[gm]\"",
             f"echo \"point {index} unit_id = $&{UNIT}[id]\"",
+            f"echo \"point {index} skewed_id = $&{SKEWED}[id]\"",
             f"echo \"point {index} load_gm = $&{load}[gm]\"",
             f"echo \"point {index} load_id = $&{load}[id]\"",
             f"echo \"point {index} diode_gm = $&{diode}[gm]\"",
@@ -235,9 +237,12 @@ def characterise(header, netlist, folder, root, corner_vdd, corner_temp, points=
                 t, [waves.vector(table, n) for n in rig.SAFF_IN_B], vmid, *window))
         except ValueError as error:
             raise ValueError(f"point {index} ({vdd} V, {temp} C): {error}") from error
-        sensitivity = (math.log(f_skewed / f0) - straight) / math.log(1 + SKEW_PCT / 100)
-
+        # The wider unit's current is read, since the kit's threshold depends on
+        # W: at ss a 4% wider unit carries 4.6% more current.
         unit_gm, unit_id = operating(log, index, "unit_gm"), operating(log, index, "unit_id")
+        skewed_id = operating(log, index, "skewed_id")
+        sensitivity = (math.log(f_skewed / f0) - straight) / math.log(skewed_id / unit_id)
+
         load_w = operating(log, index, "load_gm") / abs(operating(log, index, "load_id"))
         diode_w = operating(log, index, "diode_gm") / abs(operating(log, index, "diode_id"))
 

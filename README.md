@@ -20,7 +20,7 @@ The analog blocks left of the sequencer are transistor level (SKY130, ngspice). 
 
 ## 2 Results
 
-The table below lists the figures of the CI run of 2026-12-24 on commit 10a639c (`signoff run`), on the one checked set of transient numerics that every bench reading a ring frequency shares (50 ps maximum step, trtol 1, no device bypass, trapezoidal, KLU; numerics record). The VCO pair core is simulated as its extraction (capacitance only) in every bench that holds it; every other block is schematic (junction areas and estimated wire loads). The whole-circuit runs without mismatch hold both full arrays; the mismatch dies of the whole circuit and the pair bench hold the selected units with the other 127 as their lumped load, and the pair rig holds the ring monitors as their loads on the ring nodes (pair bench equivalence record). Each ring node reaches its SAFF through an inverter (design notes, section on the ring-node buffers); adding those devices changed the draw of each seeded die, so the mismatch dies of this run are not those of earlier runs. Mismatch rows use the fixed seeds of 40 dies for the pair bench and of two dies for the whole circuit. The model rows are not built yet.
+The table below lists the figures of the CI run of 2026-12-24 on commit 10a639c (`signoff run`), on the one checked set of transient numerics that every bench reading a ring frequency shares (50 ps maximum step, trtol 1, no device bypass, trapezoidal, KLU; numerics record). The VCO pair core is simulated as its extraction (capacitance only) in every bench that holds it; every other block is schematic (junction areas and estimated wire loads). The whole-circuit runs without mismatch hold both full arrays; the mismatch dies of the whole circuit and the pair bench hold the selected units with the other 127 as their lumped load, and the pair rig holds the ring monitors as their loads on the ring nodes (pair bench equivalence record). Each ring node reaches its SAFF through an inverter (design notes, section on the ring-node buffers); adding those devices changed the draw of each seeded die, so the mismatch dies of this run are not those of earlier runs. Mismatch rows use the fixed seeds of 40 dies for the pair bench and of two dies for the whole circuit. The pair model's rows follow in a table of their own.
 
 | Row | Figure | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
@@ -41,7 +41,26 @@ The table below lists the figures of the CI run of 2026-12-24 on commit 10a639c 
 | stability | loop.phase_margin_deg | at least 60 deg | 68.5 | 71.1 | 72.5 | met |
 | startup | startup.settle_us | at most 10 us | 1.17 | 1.34 | 1.02 | met |
 | core_stability (drawn core, own configuration) | loop.phase_margin_deg, core fed by two unit-sized sources | at least 60 deg | 68.5 to 71.8 over the three corners (extracted) | | | met, DRC clean, LVS matched |
-| model, logic and flow rows, power goal | | | | | | not built, pending |
+| model rows | see the table below | | | | | |
+| logic and flow rows, power goal | | | | | | not built, pending |
+
+The pair model's rows are listed below from the model bench's runs at each corner on the sign-off seeds 1 and 2 (signoff sim, 2026-12-24, commit 0a55a4b). Each figure comes from the model, whose weights come from runs of the extracted VCO pair core with the other blocks schematic (pair model record).
+
+| Row | Figure | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|---|
+| response_inter_hd | model.inter_hd | 0.45 to 0.55 | 0.4988, 0.5019 | 0.4991, 0.5017 | 0.4990, 0.5016 | met |
+| response_ones | model.ones | 0.45 to 0.55 | 0.5088, 0.5115 | 0.5082, 0.5111 | 0.5090, 0.5109 | met |
+| response_joint_entropy | model.joint_entropy, mean of 40 dies | at least 1.9 bit | 1.982, 1.980 | 1.983, 1.980 | 1.982, 1.980 | met |
+| ones_worst_die (project) | model.ones_worst_die | 0.35 to 0.65 | 0.617, 0.617 | 0.617, 0.617 | 0.617, 0.617 | met |
+| intra_hd | model.intra_hd, worst grid point | at most 0.15 | 0.0055, 0.0039 | 0.0055, 0.0049 | 0.0039, 0.0051 | met |
+| intra_hd_stretch | model.intra_hd | at most 0.08 | 0.0055, 0.0039 | 0.0055, 0.0049 | 0.0039, 0.0051 | met (stretch) |
+| stream_rate | model.stream_rate_bps, DEC 0 | at least 1000 b/s | 1220.7 | 1220.7 | 1220.7 | met |
+| stream_block_entropy | model.block_entropy, 2^20 bits | at least 7.95 bit | 7.9988, 7.9986 | 7.9986, 7.9986 | 7.9986, 7.9983 | met |
+| stream_block_entropy_stretch | model.block_entropy | at least 7.99 bit | 7.9988, 7.9986 | 7.9986, 7.9986 | 7.9986, 7.9983 | met (stretch) |
+| stream_autocorr | model.autocorr_max, lags 1 to 16 | at most 0.005 | 0.0018, 0.0023 | 0.0020, 0.0019 | 0.0023, 0.0017 | met |
+| (units' pair sigma of the model's dies) | model.unit_pair_sigma_pct | | 1.52 | 1.89 | 1.40 | pair bench: 1.35, 1.54, 1.32 |
+
+The model bench writes its 2^20 stream bits to stream.bin in its run folder, eight bits a byte with the first bit in the MSB, for an outside test suite.
 
 The whole run cost 372.6 CPU minutes in 82 minutes of wall time on eight cores against the 140 of architecture section 5.6 (CPU time record, ci_cpu_budget pending). Outside CI, on the same numerics (signoff sim runs of 2026-12-23 and 2026-12-24, records in doc/): with the ring-node buffers ring A alone follows its unit current in 0.1% steps of 0.99 to 1.01 times their mean with the sample clock held low and running, 0.026% from a 20 ps reference (numerics record, section 6); with the SAFF inputs on the ring nodes the sample clock held a free ring near its harmonics over 0.10% of current at tt and ff and 0.20% at ss, above the 0.05% at which the kickback must be cut, and no size of the SAFF itself cut it; each ring node now reaches its SAFF through an inverter with a gate load beside it, and ring A passes through the 120 and 80 MHz harmonics with a pulled width of 0 at tt, ss and ff, for 26.5 uW more analog power at tt (pull record, runs of 2026-12-24; design notes); the lock sweep gives Adler estimates of 0.074, 0.065 and 0.090% at imposed differences of 0.1, 0.2 and 1%, and no point locks (lock range record); with the pair selected from STR low and the rings released after the sequencer's 600 ns settle, the first six samples read a 1% unit difference within 0.10% of its settled value at tt, ss and ff (settle time record).
 
@@ -84,10 +103,11 @@ The project needs ngspice 45 (with KLU and XSPICE d_cosim), xschem 3.4 for the l
 | xschem/ | leaf cells as schematics and symbols |
 | spice/ | leaf-cell netlists written by xschem, the sampler, and the array and analog top generated by tools/ |
 | rtl/ | sequencer and its co-simulation wrapper |
-| benches/ | ngspice decks and the pair and whole-circuit command benches |
+| model/ | real-number SystemVerilog pair model, its 40-die and stream runner, and its wrapper with the sequencer |
+| benches/ | ngspice decks and the pair, model and whole-circuit command benches |
 | crossings/ | once-only corner-crossing runs (make corner-crossings) |
 | layout/ | Magic script of the VCO pair core (make layout) |
-| python/ | waveform measurement used by the benches |
+| python/ | waveform measurement, the pair model's weights, dies and agreement, and the response and stream metrics (numpy) |
 | tests/ | tests of the measurement code and the sequencer, test cases and planted faults |
 | signoff/ | sign-off configuration, the copied limits, the pending list |
 | doc/ | design review, design notes and failure notes |
