@@ -103,15 +103,14 @@ def model_count(deck, header, netlist, folder, vdd, temp, read_sample):
     bridges = (folder / "bridges.inc").read_text()
     (folder / "bridges_static.inc").write_text(agreement.static_bridges(bridges, vdd))
     die_deck = agreement.die_deck(deck, vdd)
-    tables, log, cpu_die = spice.run_phases(folder, "die.sp", die_deck,
-                                            [name for name, _ in agreement.PHASES],
+    tables, log, cpu_die = spice.run_phases(folder, "die.sp", die_deck, ["die"],
                                             agreement.STOP_NS)
     operating = agreement.read_operating(log)
     nominal, cpu_nominal = agreement.nominal_units(characterise.nominal_header(header, folder),
                                                    netlist, folder, operating)
     dvt_a, beta_a, gm_id = agreement.split(operating, nominal, "a")
     dvt_b, beta_b, _ = agreement.split(operating, nominal, "b")
-    offset, _ = agreement.ring_offset(tables)
+    offset, _ = agreement.ring_offset(tables["die"])
 
     # the corner's weights, at its own point only
     points, cpu_weights = characterise.characterise(header, netlist, folder, ROOT, vdd, temp,

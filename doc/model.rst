@@ -142,9 +142,13 @@ held low, each selected unit's drain current is read at 10 and 5 uA of
 reference and split into threshold and beta parts against a unit without
 mismatch at the same gate voltage and at the mean of the two units' drain
 voltages, so that the cascodes' share of the difference stays in the units'
-parts. Then the pair runs straight and crossed from release, and the rings'
-own offset is half the sum of the two log ratios, each ring read over eight
-periods from 30 ns after release. Eight periods are one cycle of the ring
+parts. Then one transient runs the pair straight from that operating point,
+stops the rings, turns the crossing over and releases them again after
+300 ns, as the sequencer does, and the rings' own offset is half the sum of
+the straight and crossed log ratios, each ring read over eight periods from
+30 ns after its release. A fresh operating point in the crossed state failed
+to converge on two of six dies, and ngspice fell back to a transient
+operating point of many CPU minutes. Eight periods are one cycle of the ring
 monitor, whose state moves each period's length in a pattern of eight: over
 100 ns windows of time the difference read up to 0.15% off. The model then
 runs on that die with the RTL sequencer, jitter off, and the count is read

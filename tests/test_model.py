@@ -116,6 +116,16 @@ def test_static_bridges_drop_every_xspice_card():
     assert "VBSEL0 BRIDGE_SEL0 0 1.8" in kept
 
 
+def test_die_deck_reads_both_units_and_one_transient():
+    deck = agreement.die_deck("* deck\n.include bridges.inc\nVCLK CLKD 0 pulse(0 1.8 25n)\n", 1.8)
+    assert ".include bridges_static.inc" in deck and "VCLK CLKD 0 0" in deck
+    for reference in agreement.REFERENCES_UA:
+        assert f"alter iref dc = {reference}u" in deck
+    assert "@m.xdut.xab.xr.xu.xms.msky130_fd_pr__nfet_01v8[id]" in deck
+    assert deck.count("wrdata table_die.txt") == 1
+    assert f"tran 50p {agreement.STOP_NS}n" in deck
+
+
 def test_die_deck_needs_the_bridge_include():
     with pytest.raises(ValueError):
         agreement.die_deck("* deck\nVCLK CLKD 0 pulse(0 1.8 25n)\n", 1.8)

@@ -458,6 +458,8 @@ def test_step_widths_need_a_whole_period():
 def test_frequency_over_whole_periods():
     # Steps of 1.2, 0.8, ... repeat every two steps; ten steps are 10 ns.
     t, nodes = ring_nodes(alternate(0.2, 100))
-    assert waves.ring_frequency_periods(t, nodes, VDD / 2, 2.5e-9, 8) == pytest.approx(100e6, rel=1e-6)
+    assert waves.ring_frequency_periods(t, nodes, VDD / 2, 2.5e-9, t[-1], 8) == pytest.approx(100e6, rel=1e-6)
     with pytest.raises(ValueError):
-        waves.ring_frequency_periods(t, nodes, VDD / 2, 2.5e-9, 10)
+        waves.ring_frequency_periods(t, nodes, VDD / 2, 2.5e-9, t[-1], 10)
+    with pytest.raises(ValueError):
+        waves.ring_frequency_periods(t, nodes, VDD / 2, 2.5e-9, 60e-9, 8)

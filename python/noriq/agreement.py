@@ -7,8 +7,8 @@
 # co-simulation and bridges give way to plain sources, and the transistor
 # buffers behind them stay. With the sample clock held low, each selected
 # unit's drain current is read at two references, and the pair runs straight
-# and crossed from release for the rings' own offset, half the sum of the two
-# log ratios.
+# and then crossed for the rings' own offset, half the sum of the two log
+# ratios.
 
 import math
 import re
@@ -17,18 +17,25 @@ from pathlib import Path
 from . import numerics, spice, waves
 
 REFERENCES_UA = (10.0, 5.0)
-RELEASE_NS    = 5
 
-# Each ring is read over eight periods, one cycle of its monitor, from 30 ns
-# after release; eight periods of the slowest ring in the window (80 MHz)
-# take 100 ns.
-START_NS      = 30
-PERIODS       = 8
-STOP_NS       = RELEASE_NS + START_NS + 110 + 6
+# One transient runs the pair straight from the operating point, then stops
+# the rings, turns the crossing over and releases them again after a settle,
+# as the sequencer does. A fresh operating point in the crossed state failed
+# to converge on two of six dies and fell back to a transient one of many
+# CPU minutes. Each ring is read over eight periods, one cycle of its
+# monitor; eight periods of the slowest ring in the window (80 MHz) take
+# 100 ns.
+#
+#   event                 ns
+RELEASE_STRAIGHT = 5
+STOP_STRAIGHT    = 150
+TURN_OVER        = 160     # STR falls; CRS rises 10 ns later
+RELEASE_CROSSED  = 470
+READ_AFTER_NS    = 30
+PERIODS          = 8
+STOP_NS          = RELEASE_CROSSED + READ_AFTER_NS + 110 + 6
 
-PHASES = [("straight", True), ("crossed", False)]
-
-UNITS = {"a": "xdut.xaa.xr.xu", "b": "xdut.xab.xr.xu"}
+UNITS  = {"a": "xdut.xaa.xr.xu", "b": "xdut.xab.xr.xu"}
 RING_A = [f"xdut.pa{i}" for i in range(5)]
 RING_B = [f"xdut.pb{i}" for i in range(5)]
 
@@ -37,9 +44,10 @@ STATIC = """
 * Sequencer outputs held by plain sources
 * ----------------------------------------------------------------------------
 
-VBRUN BRIDGE_RUN 0 pwl(0 0 {release}n 0 {rise}n {vdd})
-VBSTR BRIDGE_STR 0 {vdd}
-VBCRS BRIDGE_CRS 0 0
+VBRUN BRIDGE_RUN 0 pwl(0 0 {release}n 0 {release_edge}n {vdd} {stop}n {vdd} {stop_edge}n 0
++ {crossed}n 0 {crossed_edge}n {vdd})
+VBSTR BRIDGE_STR 0 pwl(0 {vdd} {turn}n {vdd} {turn_edge}n 0)
+VBCRS BRIDGE_CRS 0 pwl(0 0 {cross}n 0 {cross_edge}n {vdd})
 VBSEL0 BRIDGE_SEL0 0 {vdd}
 VBSEL1 BRIDGE_SEL1 0 0
 """
@@ -57,7 +65,11 @@ def static_bridges(text, vdd):
         skipping = head == "a" or re.match(r"\.model\s+noriq_(cosim_model|adc|dac)\b", line, re.I)
         if not skipping:
             kept.append(line)
-    return "\n".join(kept) + STATIC.format(vdd=vdd, release=RELEASE_NS, rise=RELEASE_NS + 1)
+    return "\n".join(kept) + STATIC.format(
+        vdd=vdd, release=RELEASE_STRAIGHT, release_edge=RELEASE_STRAIGHT + 1,
+        stop=STOP_STRAIGHT, stop_edge=STOP_STRAIGHT + 1, crossed=RELEASE_CROSSED,
+        crossed_edge=RELEASE_CROSSED + 1, turn=TURN_OVER, turn_edge=TURN_OVER + 1,
+        cross=TURN_OVER + 10, cross_edge=TURN_OVER + 11)
 
 
 def die_deck(top_deck, vdd):
@@ -77,11 +89,8 @@ def die_deck(top_deck, vdd):
                       f"echo \"ref {reference:g} unit_{ring}_id = $&@m.{unit}.xms.msky130_fd_pr__nfet_01v8[id]\"",
                       f"echo \"ref {reference:g} unit_{ring}_vd = $&drain_{ring}\""]
         lines += ["let gate = v(xdut.vbn)", f"echo \"ref {reference:g} vbn = $&gate\"", "destroy"]
-    lines.append(f"alter iref dc = {REFERENCES_UA[0]}u")
-    for name, straight in PHASES:
-        lines += [f"alter vbstr dc = {vdd if straight else 0}",
-                  f"alter vbcrs dc = {0 if straight else vdd}",
-                  numerics.transient(STOP_NS), f"wrdata table_{name}.txt {saved}", "destroy all"]
+    lines += [f"alter iref dc = {REFERENCES_UA[0]}u",
+              numerics.transient(STOP_NS), f"wrdata table_die.txt {saved}", "destroy all"]
     return deck + numerics.control(saved, "\n".join(lines))
 
 
@@ -170,16 +179,16 @@ def split(operating, nominal, ring):
     return shift, beta, weights[0]
 
 
-def ring_offset(tables):
+def ring_offset(table):
     """The die's rings' own offset, half of straight plus crossed (log ratio)."""
-    start = (RELEASE_NS + START_NS) * 1e-9
+    t = waves.vector(table, "time")
+    threshold = waves.vector(table, "xdut.vmid")
     ratio = {}
-    for name, _ in PHASES:
-        table = tables[name]
-        t = waves.vector(table, "time")
-        threshold = waves.vector(table, "xdut.vmid")
+    for name, release, stop in (("straight", RELEASE_STRAIGHT, STOP_STRAIGHT),
+                                ("crossed", RELEASE_CROSSED, STOP_NS)):
+        start = (release + READ_AFTER_NS) * 1e-9
         frequency = [waves.ring_frequency_periods(t, [waves.vector(table, node) for node in ring],
-                                                  threshold, start, PERIODS)
+                                                  threshold, start, stop * 1e-9, PERIODS)
                      for ring in (RING_A, RING_B)]
         ratio[name] = math.log(frequency[0] / frequency[1])
     return (ratio["straight"] + ratio["crossed"]) / 2, ratio

@@ -178,17 +178,17 @@ def ring_frequency(t, nodes, threshold, t_start, t_stop, glitch=0.5e-9, margin=5
     return (steps[1] - steps[0]) / (2 * RING_STAGES) / (t_stop - t_start)
 
 
-def ring_frequency_periods(t, nodes, threshold, t_start, periods, glitch=0.5e-9):
+def ring_frequency_periods(t, nodes, threshold, t_start, t_stop, periods, glitch=0.5e-9):
     """Mean frequency over exactly `periods` ring periods from the first crossing after t_start.
 
     A ring monitor divides by 8, and its state moves each period's length in
     a pattern of eight periods, so a read over whole multiples of eight
     periods holds none of that pattern.
     """
-    events = ring_events(t, nodes, threshold, t_start, t[-1], glitch)
+    events = ring_events(t, nodes, threshold, t_start, t_stop, glitch)
     steps = 2 * RING_STAGES * periods
     if periods < 1 or len(events) <= steps:
-        raise ValueError(f"fewer than {periods} ring periods after the start")
+        raise ValueError(f"fewer than {periods} ring periods between start and stop")
     return periods / (events[steps][0] - events[0][0])
 
 
