@@ -243,3 +243,74 @@ about 104. The whole run is 441 CPU minutes, three times the 140, and on a
 two-core machine it would take about 220 minutes. Each bench's time-out stays over five times its longest run: the
 whole circuit's 600 minutes against 3074 s, the pair bench's 30 against
 72 s and the lock bench's 480 against 798 s.
+
+6 The CI of the pair model
+--------------------------
+
+The locked rows now start the whole-circuit runs first. The cuts of this
+round, each with its figures:
+
+- Every whole-circuit run holds the reduced arrays, the three nominal runs
+  too (pair bench equivalence record, section 6). A nominal run on the full
+  arrays cost 2866 to 3107 CPU s in the CI run on 10a639c; on the reduced
+  arrays the three nominal runs cost 1499 to 1648 s in the run below, with
+  eight runs beside each.
+- The pair bench's mismatch dies run straight and crossed only, with the
+  sample clock held low and each SAFF as its input load (pair bench
+  equivalence record, section 7): 53 to 60 s for the nominal runs with four
+  phases and the clock, and about 17 to 20 s a die, so the 123 runs cost
+  40 CPU minutes against about 107.
+- The model bench characterises with two short ngspice runs on the rig with
+  the clock held low and the SAFF loads, 135 to 142 CPU s a run (pair model
+  record, section 6).
+
+The CI run of 2026-12-24 on 93fcd0a ran in a fresh clone with an empty HOME
+on this eight-core machine, with two agreement runs of 2 to 3 CPU minutes
+each beside it for its first 4 minutes. .ci/run printed:
+
+.. code-block:: text
+
+   ci: signoff/noriq.toml took 335.2 CPU min
+   ci: signoff/noriq_core.toml took 0.2 CPU min
+   ci: sign-off took 3510 s of wall time
+   ci: whole run took 335.7 CPU min
+   ci: whole run took 58.8 min of wall time
+
+CPU seconds of each bench at each corner from that run's own figures
+(tools/cpu_table.py on its sign-off folder). The whole-circuit figures are
+the whole-circuit ngspice run alone; the model's part of each mismatch die
+cost 80 to 85 CPU s beside it.
+
+=========  ======  ====  ===========  =========  ========
+Bench      Corner  Runs  Longest (s)  Total (s)  Read as
+=========  ======  ====  ===========  =========  ========
+lock       tt         1         1054       1054  cpu_s
+model      ff         2          140        275  cpu_s
+model      ss         2          140        271  cpu_s
+model      tt         2          142        282  cpu_s
+pair       ff        41           60        865  cpu_s
+pair       ss        41           53        736  cpu_s
+pair       tt        41           58        777  cpu_s
+settle     ff         1           96         96  cpu_s
+settle     ss         1          107        107  cpu_s
+settle     tt         1          109        109  cpu_s
+top        ff         3         1685       4400  cpu_s
+top        ss         3         1604       4699  cpu_s
+top        tt         3         1639       4850  cpu_s
+=========  ======  ====  ===========  =========  ========
+
+All runs read: 18520 s (308.7 min); the deck benches print no CPU figure.
+
+The run ended in 58.8 minutes of wall time, within the 100 of architecture
+section 5.6, and cost 335.7 CPU minutes, above the 250. The nine
+whole-circuit runs alone cost 232 CPU minutes: each reduced run took 1499 to
+1685 CPU s with eight runs on the machine, against 748 to 866 s in the run on
+10a639c, where fewer shared it. The model rows, the pair dies and the lock
+point together cost about 72 CPU minutes. What remains is the whole circuit's
+simulated time on the checked numerics, about 0.27 CPU s a simulated
+nanosecond with the full monitors and the co-simulation, which the rows'
+100 samples at three corners and six dies fix. ci_cpu_budget stays pending
+with this figure. The time-outs stay over five times the longest runs: the
+whole circuit's 600 minutes against 1685 s, the model bench's 30 against
+142 s, the pair bench's 30 against 60 s and the lock bench's 480 against
+1054 s.

@@ -156,27 +156,48 @@ at the transistors' last counted sample.
 agreement is the difference over the larger of 5% of the transistor count
 and 2 LSB.
 
+The agreement on the six sign-off dies is listed below (whole-circuit runs
+of signoff sim, 2026-12-24, with the model's part of commit 93fcd0a run on
+their decks and tables; the die of ff seed 2 from the CI run on 93fcd0a).
+
+======  ==================  ==========
+Die     Model, transistors  Agreement
+======  ==================  ==========
+tt 1    -43, -44            0.45
+tt 2    171, 170            0.12
+ss 1    0, 2                1.00
+ss 2    167, 168            0.12
+ff 1    -60, -64            1.25
+ff 2    119, 117            0.34
+======  ==================  ==========
+
+The die of ff seed 1 misses. Its rings start in phase and pull each other,
+and its difference swings by 0.17% over each 0.8 us beat, while the die's
+short runs read only the start of the beat (failure note on the agreement
+die's window). The allowance of 2 LSB is 0.034% of frequency at tt, so the
+rings' offset must be read to a few hundredths of a percent.
+
 5 Results
 ---------
 
 The model bench was run at tt, ss and ff on the sign-off seeds 1 and 2
-(signoff sim, 2026-12-24, on the tree of commit 0a55a4b; extracted VCO pair
-core, other blocks schematic). Every figure below comes from the model. The
-response rows read the 40 dies at enrollment (1.8 V, 27 C), and intra_hd is
-the worst of the grid's points and a second read at enrollment, each point's
-mean over the 40 dies.
+(signoff sim, 2026-12-24, model bench as in commit f5b4da0; extracted VCO
+pair core, other blocks schematic). Every figure below comes from the model.
+The response rows read the 40 dies at enrollment (1.8 V, 27 C), and intra_hd
+is the worst of the grid's points and a second read at enrollment, each
+point's mean over the 40 dies.
 
 ======================  ==============  ==============  ==============  ==============
 Figure                  Limit           tt              ss              ff
 ======================  ==============  ==============  ==============  ==============
-inter_hd                0.45 to 0.55    0.4988, 0.5019  0.4991, 0.5017  0.4990, 0.5016
-ones                    0.45 to 0.55    0.5088, 0.5115  0.5082, 0.5111  0.5090, 0.5109
-joint_entropy (bit)     at least 1.9    1.9822, 1.9799  1.9826, 1.9804  1.9822, 1.9800
-ones_worst_die          0.35 to 0.65    0.6172, 0.6172  0.6172, 0.6172  0.6172, 0.6172
-intra_hd                at most 0.15    0.0055, 0.0039  0.0055, 0.0049  0.0039, 0.0051
+inter_hd                0.45 to 0.55    0.4989, 0.5018  0.4989, 0.5020  0.4989, 0.5020
+ones                    0.45 to 0.55    0.5084, 0.5111  0.5074, 0.5107  0.5094, 0.5111
+joint_entropy (bit)     at least 1.9    1.9826, 1.9799  1.9824, 1.9797  1.9822, 1.9794
+ones_worst_die          0.35 to 0.65    0.6172, 0.6172  0.6172, 0.6094  0.6172, 0.6172
+intra_hd                at most 0.15    0.0051, 0.0041  0.0049, 0.0049  0.0041, 0.0045
 stream_rate_bps         at least 1000   1220.7          1220.7          1220.7
-block_entropy (bit)     at least 7.95   7.9988, 7.9986  7.9986, 7.9986  7.9986, 7.9983
-autocorr_max            at most 0.005   0.0018, 0.0023  0.0020, 0.0019  0.0023, 0.0017
+block_entropy (bit)     at least 7.95   7.9985, 7.9984  7.9986, 7.9986  7.9987, 7.9985
+autocorr_max            at most 0.005   0.0029, 0.0025  0.0020, 0.0023  0.0026, 0.0026
 ======================  ==============  ==============  ==============  ==============
 
 The corner weights behind them are listed below, with the units' pair sigma
@@ -187,18 +208,18 @@ of 2026-12-24 on 10a639c beside it.
 Weight or figure                       tt        ss        ff
 =====================================  ========  ========  ========
 f0 (MHz)                               116.06    81.60     112.63
-s                                      1.037     1.092     1.062
+s                                      0.979     0.965     1.063
 unit gm/Id (1/V)                       5.48      6.46      4.90
 pair jitter per interval, DEC 0        11.9      8.3       10.9
 (steps)
 ring offset sigma, each ring (%)       0.60      0.60      0.61
-units' pair sigma, model dies (%)      1.52      1.89      1.40
-units' pair sigma, all four slopes     3.17      3.93      2.91
+units' pair sigma, model dies (%)      1.44      1.67      1.40
+units' pair sigma, all four slopes     3.01      3.49      2.93
 (%)
 units' pair sigma, pair bench (%)      1.35      1.54      1.32
 =====================================  ========  ========  ========
 
-The model's units' sigma is 6 to 23% above the pair bench's. The pair bench
+The model's units' sigma is 6 to 9% above the pair bench's. The pair bench
 reads each ring 50 to 150 ns after release, about 4.6% low on a difference
 (numerics record, section 6), and the sigma of 40 dies carries a sampling
 error of about 11%, while the model's figure pools 5120 pairs. With all four
@@ -208,27 +229,34 @@ device models do not draw it (section 3).
 The pair jitter of 8 to 12 steps per interval at DEC 0 is well above the
 1.5 steps that the stream needs, so block entropy and autocorrelation stay
 near their ideal values. The estimate counts the mirror chain's thermal floor
-and the starving devices, and leaves out flicker noise.
+and the starving devices, and leaves out flicker noise. Of the 102400 halves
+of a run, up to 35 at ff have a beat beyond 4.5 steps a sample, where the
+closed form and the sequencer's unwrap may part.
 
 The weights read settled against a read over the whole-circuit count's own
 span from release, 25 ns to 5.05 us, are listed below (make model-span, one
-run a corner without mismatch, 2026-12-24).
+run a corner without mismatch, 2026-12-24, on the model of commit f5b4da0).
 
 ======  ==============================  ==============================
 Corner  f0 (MHz): settled, span         s: settled, span
 ======  ==============================  ==============================
-tt      116.125, 116.380                1.0463, 1.0427
-ss      81.728, 81.766                  1.0798, 1.0984
-ff      112.622, 113.013                1.0939, 1.0739
+tt      116.125, 116.380                0.988, 0.985
+ss      81.728, 81.766                  0.955, 0.971
+ff      112.622, 113.013                1.094, 1.074
 ======  ==============================  ==============================
 
 The settled f0 is within 0.35% and s within 1.8% of the read over the
-count's span at every corner, inside the agreement's 5%.
+count's span at every corner, inside the agreement's 5%. The grid's shorter
+window reads s within 3% of the settled single point.
 
 6 Run time
 ----------
 
-A model bench run cost 150 to 165 CPU s with six to nine simulations on
-the machine (signoff sim, 2026-12-24): 132 to 146 s in the two ngspice runs
-and 18 to 19 s in the model's own run, most of it the 2^20 stream
-intervals. The nine grid points cost about 13 s each.
+A model bench run cost 133 to 156 CPU s with six to nine simulations on the
+machine (signoff sim, 2026-12-24): 115 to 136 s in the two ngspice runs and
+18 to 20 s in the model's own run, most of it the 2^20 stream intervals. The
+nine grid points cost about 12 s each. The model's part of a whole-circuit
+die (the die's deck, the nominal unit, one weights point and the sequenced
+model) cost 72 to 100 CPU s, against the 60 s that architecture section 5.6
+allows, because the die's deck holds the whole circuit at about 0.2 CPU s a
+simulated nanosecond.

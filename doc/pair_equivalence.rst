@@ -153,7 +153,8 @@ too: in 100 samples only pair 0 is ever selected. The full-array runs at
 every corner are ``make top-equivalence`` (NORIQ_TOP_ARRAYS=full), to be run
 again whenever the arrays, the crossing or the select lines change. The
 runs above on 10a639c are its latest: full arrays count 0 and beat 0 at
-every corner, as the reduced ones.
+every corner. The reduced nominal runs of the CI run on 93fcd0a counted 0 at
+tt, ss and ff, with beats of -1, 0 and 0, in 1602, 1499 and 1648 CPU s.
 
 7 Mismatch dies with the clock held low
 ---------------------------------------
@@ -184,3 +185,9 @@ The units' difference moves by 0.002% of frequency and the VCO pair's own
 offset by 0.02 to 0.03%, against sigmas of about 1.4% and 1%. A die costs
 23.6 to 25.8 CPU s against 68 to 70 s with four phases and the clock
 running.
+
+Over the 40 dies of the CI run of 2026-12-24 on 93fcd0a, the VCO pair's own
+offset read as half of straight plus crossed has a sigma of 0.96%, 1.45% and
+1.08% at tt, ss and ff. One ring at a time, on the same seeds and rig with the
+clock running, the CI run on 10a639c read 0.98%, 1.47% and 1.11%. The units'
+sigma read 1.35%, 1.54% and 1.32% in both runs.

@@ -29,10 +29,25 @@ was tried on the die of tt seed 1: over eight periods from 100 ns the offset
 read -0.567%, which with the units' part would count about -46 against -44.
 
 The die's offset is now read over eight periods from 30 ns after release,
-straight and crossed. That reads the die of tt seed 1 at -0.530% (count -43
-against -44) and the die of ss seed 2 at 1.168% (168 against 168). On the die
-of ff seed 1 it counts -60 against -64: the whole-circuit run's straight
-difference starts at -1.05% and swings between -1.04 and -1.21% over each
-0.8 us beat, about a mean of -1.12%, while the short run reads only its
-start. This die misses the agreement (1.25 against 1.0), and model_agreement
-stays pending.
+straight and then crossed in one transient (the crossed operating point did
+not converge on two dies). Against the transistors' counts this reads the
+dies as listed below (whole-circuit runs of signoff sim, 2026-12-24, with the
+model's part of commit 93fcd0a run on their decks).
+
+======  ==================  ============  ==========
+Die     Model, transistors  Ring offset   Agreement
+======  ==================  ============  ==========
+tt 1    -43, -44            -0.528%       0.45
+tt 2    171, 170            0.360%        0.12
+ss 1    0, 2                0.253%        1.00
+ss 2    167, 168            1.154%        0.12
+ff 1    -60, -64            -0.872%       1.25
+======  ==================  ============  ==========
+
+On the die of ff seed 1 the whole-circuit run's straight difference starts
+at -1.05% and swings between -1.04 and -1.21% over each 0.8 us beat, about a
+mean of -1.12%, while the short run reads only its start: the rings start in
+phase and pull each other. That die misses the agreement, and
+model_agreement stays pending. The three attempts are the early window, the
+later window of time, and the read over eight periods; running each ring
+alone was tried on one die beside them.

@@ -20,49 +20,54 @@ The analog blocks left of the sequencer are transistor level (SKY130, ngspice). 
 
 ## 2 Results
 
-The table below lists the figures of the CI run of 2026-12-24 on commit 10a639c (`signoff run`), on the one checked set of transient numerics that every bench reading a ring frequency shares (50 ps maximum step, trtol 1, no device bypass, trapezoidal, KLU; numerics record). The VCO pair core is simulated as its extraction (capacitance only) in every bench that holds it; every other block is schematic (junction areas and estimated wire loads). The whole-circuit runs without mismatch hold both full arrays; the mismatch dies of the whole circuit and the pair bench hold the selected units with the other 127 as their lumped load, and the pair rig holds the ring monitors as their loads on the ring nodes (pair bench equivalence record). Each ring node reaches its SAFF through an inverter (design notes, section on the ring-node buffers); adding those devices changed the draw of each seeded die, so the mismatch dies of this run are not those of earlier runs. Mismatch rows use the fixed seeds of 40 dies for the pair bench and of two dies for the whole circuit. The pair model's rows follow in a table of their own.
+The table below lists the figures of the CI run of 2026-12-24 on commit 93fcd0a (`signoff run`), on the one checked set of transient numerics that every bench reading a ring frequency shares (50 ps maximum step, trtol 1, no device bypass, trapezoidal, KLU; numerics record). The VCO pair core is simulated as its extraction (capacitance only) in every bench that holds it; every other block is schematic (junction areas and estimated wire loads). Every whole-circuit run holds the selected unit of each array with the other 127 as their lumped load; the full-array runs are `make top-equivalence`, whose last record gave the same counts (pair bench equivalence record). The pair rig holds the ring monitors as their loads on the ring nodes, and its mismatch dies run straight and crossed with the sample clock held low and each SAFF as its input load. Each ring node reaches its SAFF through an inverter (design notes, section on the ring-node buffers). Mismatch rows use the fixed seeds of 40 dies for the pair bench and of two dies for the whole circuit and the model. The pair model's rows follow in a table of their own.
 
 | Row | Figure | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| function_tt | top.count_error_lsb, seeds 1 and 2 | at most 2 LSB | 0, 1 |  |  | met |
-| function_corners | top.count_error_lsb, seeds 1 and 2 | at most 2 LSB | 0, 1 | 1, 1 | 0, 0 | met |
-| (count and beat on the same dies) | top.count / top.beat |  | -44 / -44; 170 / 171 | 2 / 3; 168 / 169 | -63 / -63; 117 / 117 |  |
+| function_tt | top.count_error_lsb, seeds 1 and 2 | at most 2 LSB | 0, 0 |  |  | met |
+| function_corners | top.count_error_lsb, seeds 1 and 2 | at most 2 LSB | 0, 0 | 0, 0 | 0, 0 | met |
+| (count and beat on the same dies) | top.count / top.beat |  | -44 / -44; 170 / 170 | 2 / 2; 168 / 168 | -64 / -64; 117 / 117 |  |
 | function_samples | top.samples | at least 100 | 101 | 101 | 101 | met |
-| zero_count | top.count_abs, no mismatch (full arrays) | at most 1 LSB | 0 | 0 | 0 | met |
-| analog_power | top.analog_power_uw | at most 400 uW | 382.5 |  |  | met |
+| zero_count | top.count_abs, no mismatch (reduced arrays) | at most 1 LSB | 0 | 0 | 0 | met |
+| analog_power | top.analog_power_uw | at most 400 uW | 382.4 |  |  | met |
 | unit_pair_sigma | pair.freq_diff_pct, sigma of 40 dies | at least 1% | 1.35 | 1.54 | 1.32 | met |
 | unit_pair_sigma_max (project) | pair.freq_diff_pct, sigma of 40 dies | at most 2.4% | 1.35 | 1.54 | 1.32 | met |
-| vco_offset_sigma_max (project) | pair.ring_offset_pct, sigma of 40 dies | at most 1.2% | 0.98 | 1.47 | 1.11 | missed at ss, pending |
+| vco_offset_sigma_max (project) | pair.vco_offset_pct, half of straight plus crossed, sigma of 40 dies | at most 1.2% | 0.96 | 1.45 | 1.08 | missed at ss, pending |
 | step_asymmetry (project) | pair.step_asymmetry on the SAFF inputs, no mismatch | at most 0.1 | 0.015 | 0.016 | 0.056 | met |
 | ring_frequency_min, _max (project) | pair.ring_mhz_min, _max | 80 to 125 MHz | 116.21 to 116.22 | 81.68 to 81.68 | 112.73 to 112.74 | met |
 | systematic_offset | pair.offset_pct, no mismatch | at most 0.05% | 0.0059 | 0.0024 | 0.0087 | met |
-| lock_range (project) | lock.lock_range_pct, Adler estimate at one imposed point of 0.5% | at most 0.1% | 0.070 (0.519% apart alone, 0.514% together) |  |  | met |
+| lock_range (project) | lock.lock_range_pct, Adler estimate at one imposed point of 0.5% | at most 0.1% | 0.070 |  |  | met |
 | headroom | headroom.margin_mv | at least 50 mV |  | 135.2 |  | met |
 | stability | loop.phase_margin_deg | at least 60 deg | 68.5 | 71.1 | 72.5 | met |
+| settle_error (project) | settle.diff_error_pct | at most 1% | 0.069 | 0.096 | 0.046 | met |
 | startup | startup.settle_us | at most 10 us | 1.17 | 1.34 | 1.02 | met |
 | core_stability (drawn core, own configuration) | loop.phase_margin_deg, core fed by two unit-sized sources | at least 60 deg | 68.5 to 71.8 over the three corners (extracted) | | | met, DRC clean, LVS matched |
 | model rows | see the table below | | | | | |
 | logic and flow rows, power goal | | | | | | not built, pending |
 
-The pair model's rows are listed below from the model bench's runs at each corner on the sign-off seeds 1 and 2 (signoff sim, 2026-12-24, commit 0a55a4b). Each figure comes from the model, whose weights come from runs of the extracted VCO pair core with the other blocks schematic (pair model record).
+The pair model's rows are listed below from the CI run of 2026-12-24 on 93fcd0a, seeds 1 and 2 at each corner, which gave the same figures as the runs of signoff sim on the same model bench. Each figure comes from the model, whose weights come from runs of the extracted VCO pair core with the other blocks schematic (pair model record).
 
 | Row | Figure | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| response_inter_hd | model.inter_hd | 0.45 to 0.55 | 0.4988, 0.5019 | 0.4991, 0.5017 | 0.4990, 0.5016 | met |
-| response_ones | model.ones | 0.45 to 0.55 | 0.5088, 0.5115 | 0.5082, 0.5111 | 0.5090, 0.5109 | met |
-| response_joint_entropy | model.joint_entropy, mean of 40 dies | at least 1.9 bit | 1.982, 1.980 | 1.983, 1.980 | 1.982, 1.980 | met |
-| ones_worst_die (project) | model.ones_worst_die | 0.35 to 0.65 | 0.617, 0.617 | 0.617, 0.617 | 0.617, 0.617 | met |
-| intra_hd | model.intra_hd, worst grid point | at most 0.15 | 0.0055, 0.0039 | 0.0055, 0.0049 | 0.0039, 0.0051 | met |
-| intra_hd_stretch | model.intra_hd | at most 0.08 | 0.0055, 0.0039 | 0.0055, 0.0049 | 0.0039, 0.0051 | met (stretch) |
+| response_inter_hd | model.inter_hd | 0.45 to 0.55 | 0.4989, 0.5018 | 0.4989, 0.5020 | 0.4989, 0.5020 | met |
+| response_ones | model.ones | 0.45 to 0.55 | 0.5084, 0.5111 | 0.5074, 0.5107 | 0.5094, 0.5111 | met |
+| response_joint_entropy | model.joint_entropy, mean of 40 dies | at least 1.9 bit | 1.983, 1.980 | 1.982, 1.980 | 1.982, 1.979 | met |
+| ones_worst_die (project) | model.ones_worst_die | 0.35 to 0.65 | 0.617, 0.617 | 0.617, 0.609 | 0.617, 0.617 | met |
+| intra_hd | model.intra_hd, worst grid point | at most 0.15 | 0.0051, 0.0041 | 0.0049, 0.0049 | 0.0041, 0.0045 | met |
+| intra_hd_stretch | model.intra_hd | at most 0.08 | 0.0051, 0.0041 | 0.0049, 0.0049 | 0.0041, 0.0045 | met (stretch) |
 | stream_rate | model.stream_rate_bps, DEC 0 | at least 1000 b/s | 1220.7 | 1220.7 | 1220.7 | met |
-| stream_block_entropy | model.block_entropy, 2^20 bits | at least 7.95 bit | 7.9988, 7.9986 | 7.9986, 7.9986 | 7.9986, 7.9983 | met |
-| stream_block_entropy_stretch | model.block_entropy | at least 7.99 bit | 7.9988, 7.9986 | 7.9986, 7.9986 | 7.9986, 7.9983 | met (stretch) |
-| stream_autocorr | model.autocorr_max, lags 1 to 16 | at most 0.005 | 0.0018, 0.0023 | 0.0020, 0.0019 | 0.0023, 0.0017 | met |
-| (units' pair sigma of the model's dies) | model.unit_pair_sigma_pct | | 1.52 | 1.89 | 1.40 | pair bench: 1.35, 1.54, 1.32 |
+| stream_block_entropy | model.block_entropy, 2^20 bits | at least 7.95 bit | 7.9985, 7.9984 | 7.9986, 7.9986 | 7.9987, 7.9985 | met |
+| stream_block_entropy_stretch | model.block_entropy | at least 7.99 bit | 7.9985, 7.9984 | 7.9986, 7.9986 | 7.9987, 7.9985 | met (stretch) |
+| stream_autocorr | model.autocorr_max, lags 1 to 16 | at most 0.005 | 0.0029, 0.0025 | 0.0020, 0.0023 | 0.0026, 0.0026 | met |
+| model_agreement | top.agreement, seeds 1 and 2 | at most 1.0 | 0.45, 0.12 | 1.00, 0.12 | 1.25, 0.34 | missed at ff, pending |
+| (model count / transistor count) | top.model_count / top.count | | -43 / -44; 171 / 170 | 0 / 2; 167 / 168 | -60 / -64; 119 / 117 | |
+| (units' pair sigma of the model's dies) | model.unit_pair_sigma_pct | | 1.44 | 1.67 | 1.40 | pair bench: 1.35, 1.54, 1.32 |
+
+The agreement figures are those of the CI run on 93fcd0a, which match the runs of signoff sim on the same dies (pair model record, section 4).
 
 The model bench writes its 2^20 stream bits to stream.bin in its run folder, eight bits a byte with the first bit in the MSB, for an outside test suite.
 
-The whole run cost 372.6 CPU minutes in 82 minutes of wall time on eight cores against the 140 of architecture section 5.6 (CPU time record, ci_cpu_budget pending). Outside CI, on the same numerics (signoff sim runs of 2026-12-23 and 2026-12-24, records in doc/): with the ring-node buffers ring A alone follows its unit current in 0.1% steps of 0.99 to 1.01 times their mean with the sample clock held low and running, 0.026% from a 20 ps reference (numerics record, section 6); with the SAFF inputs on the ring nodes the sample clock held a free ring near its harmonics over 0.10% of current at tt and ff and 0.20% at ss, above the 0.05% at which the kickback must be cut, and no size of the SAFF itself cut it; each ring node now reaches its SAFF through an inverter with a gate load beside it, and ring A passes through the 120 and 80 MHz harmonics with a pulled width of 0 at tt, ss and ff, for 26.5 uW more analog power at tt (pull record, runs of 2026-12-24; design notes); the lock sweep gives Adler estimates of 0.074, 0.065 and 0.090% at imposed differences of 0.1, 0.2 and 1%, and no point locks (lock range record); with the pair selected from STR low and the rings released after the sequencer's 600 ns settle, the first six samples read a 1% unit difference within 0.10% of its settled value at tt, ss and ff (settle time record).
+The whole run cost 335.7 CPU minutes in 58.8 minutes of wall time on eight cores, against the 250 CPU minutes and 100 minutes of architecture section 5.6; the nine whole-circuit runs take 232 of them (CPU time record, section 6, ci_cpu_budget pending).
 
 The whole-circuit bench prints the power of each analog block from the supply current that it draws over the counted samples. The table below gives its run at tt without mismatch on the reduced arrays and the extracted core (signoff sim top, 2026-12-24), against the budgets of architecture section 5.5. A sizing with the copy into each NMOS diode at about 4 uA, each follower tail at about 6 uA and the bias's VBNC branch at 2 uA drew 316.3 uW, but its whole-circuit runs cost the CI too much time and it is not in the design; 290 uW is pending (power record).
 
