@@ -64,8 +64,8 @@ and s, the log ratio of the two rings, less the systematic straight ratio,
 over the log ratio of the two units' currents at the operating point. The
 currents are read because the kit's threshold depends on W: at ss the wider
 unit carries 4.6% more current, at tt 4.3%, and s taken over ln 1.04 read
-about 14% high at ss (failure note on the model's sensitivity). The rings are read from 100 to 160 ns after release, when
-the load loop has settled. The whole-circuit bench reads its single point
+about 14% high at ss (failure note on the model's sensitivity). The rings
+are read from 100 to 160 ns after release, when the load loop has settled. The whole-circuit bench reads its single point
 from 130 to 220 ns. A second run gives the systematic offset at the corner's
 own point, straight and crossed without the skew.
 
@@ -126,8 +126,10 @@ silicon whose mismatch holds those terms.
 Each ring's offset is drawn from its mirror and starving devices: d ln f =
 wp dVt(load) - wp/2 (dVt(copy) + dVt(starving PMOS)) - wn/2 (dVt(starving
 NMOS) - dVt(diode)), with each group's area read from the VCO pair netlist.
-The follower and the inverters are left out, so this offset is smaller than
-the pair bench's (section 5). The crossing cancels it in each key bit.
+The follower and the inverters are left out, so this offset, 0.60% a ring
+and about 0.85% for the pair, is smaller than the pair bench's 0.96 to 1.45%
+for the pair (CI run of 2026-12-24 on 93fcd0a). The crossing cancels it in
+each key bit.
 
 4 Agreement
 -----------
@@ -136,7 +138,7 @@ The whole-circuit bench compares the model's count with the transistors' on
 each mismatch die (``python/noriq/agreement.py``). ngspice draws mismatch in
 netlist order, so the die is read from a deck of the same devices in the same
 order, with the sequencer's co-simulation and bridges replaced by plain
-sources and the transistor buffers kept. The unit's and two other devices'
+sources and the transistor buffers kept. Both units' and five other devices'
 delvto read the same in both decks (tt, seed 1, 2026-12-24). With the clock
 held low, each selected unit's drain current is read at 10 and 5 uA of
 reference and split into threshold and beta parts against a unit without
@@ -146,19 +148,19 @@ parts. Then one transient runs the pair straight from that operating point,
 stops the rings, turns the crossing over and releases them again after
 300 ns, as the sequencer does, and the rings' own offset is half the sum of
 the straight and crossed log ratios, each ring read over eight periods from
-30 ns after its release. A fresh operating point in the crossed state failed
-to converge on two of six dies, and ngspice fell back to a transient
-operating point of many CPU minutes. Eight periods are one cycle of the ring
-monitor, whose state moves each period's length in a pattern of eight: over
-100 ns windows of time the difference read up to 0.15% off. The model then
-runs on that die with the RTL sequencer, jitter off, and the count is read
-at the transistors' last counted sample.
-agreement is the difference over the larger of 5% of the transistor count
-and 2 LSB.
+30 ns after its release. Eight periods are one cycle of the ring monitor,
+whose state moves each period's length in a pattern of eight, so that
+windows of time read the difference up to 0.15% off. A fresh operating
+point in the crossed state failed to converge on two of six dies, and
+ngspice fell back to a transient operating point of many CPU minutes, so
+both halves share one transient. The model then runs on that die with the
+RTL sequencer, jitter off, and the count is read at the transistors' last
+counted sample. The figure agreement is the difference over the larger of
+5% of the transistor count and 2 LSB.
 
-The agreement on the six sign-off dies is listed below (whole-circuit runs
-of signoff sim, 2026-12-24, with the model's part of commit 93fcd0a run on
-their decks and tables; the die of ff seed 2 from the CI run on 93fcd0a).
+The agreement on the six sign-off dies is listed below (CI run of
+2026-12-24 on 93fcd0a; the runs of signoff sim on the same dies gave the
+same counts).
 
 ======  ==================  ==========
 Die     Model, transistors  Agreement
@@ -181,8 +183,9 @@ rings' offset must be read to a few hundredths of a percent.
 ---------
 
 The model bench was run at tt, ss and ff on the sign-off seeds 1 and 2
-(signoff sim, 2026-12-24, model bench as in commit f5b4da0; extracted VCO
-pair core, other blocks schematic). Every figure below comes from the model.
+(signoff sim, 2026-12-24, model bench as in commit f5b4da0, and the CI run
+of 2026-12-24 on 93fcd0a, which gave the same figures; extracted VCO pair
+core, other blocks schematic). Every figure below comes from the model.
 The response rows read the 40 dies at enrollment (1.8 V, 27 C), and intra_hd
 is the worst of the grid's points and a second read at enrollment, each
 point's mean over the 40 dies.
@@ -202,7 +205,7 @@ autocorr_max            at most 0.005   0.0029, 0.0025  0.0020, 0.0023  0.0026, 
 
 The corner weights behind them are listed below, with the units' pair sigma
 that the model's dies give and the pair bench's 40-die figure of the CI run
-of 2026-12-24 on 10a639c beside it.
+of 2026-12-24 on 93fcd0a beside it.
 
 =====================================  ========  ========  ========
 Weight or figure                       tt        ss        ff
