@@ -86,7 +86,7 @@ def main():
     try:
         log, cpu_model = model.run(ROOT, folder, "weights.txt", "dies.txt", seed,
                                    stream_die=STREAM_DIE, stream_bits=STREAM_BITS)
-        keys, halves = model.read_keys(folder / "keys.txt", len(points), DIES)
+        keys, _ = model.read_keys(folder / "keys.txt", len(points), DIES)
         stream = metrics.read_stream(folder / "stream.bin", STREAM_BITS)
     except (OSError, ValueError, model.ModelError) as error:
         sys.exit(f"model: {error}")

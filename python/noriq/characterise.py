@@ -260,7 +260,7 @@ def characterise(header, netlist, folder, root, corner_vdd, corner_temp, points=
 
         result.append({
             "vdd": vdd, "temp": temp, "f0_hz": f0, "sensitivity": sensitivity,
-            "gm_id": unit_gm / abs(unit_id), "unit_a": abs(unit_id),
+            "gm_id": unit_gm / abs(unit_id), "unit_id": abs(unit_id),
             "boundary_a": boundary_a, "boundary_b": boundary_b,
             "jitter_ring": rate, "noise_floor": floor, "stage_noise": stage,
             "load_gm_id": load_w, "diode_gm_id": diode_w,
