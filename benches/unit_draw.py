@@ -43,12 +43,9 @@ def currents(folder, name, header, card):
         body += [f"echo \"{gate} {index} $&@m.xm{index}.msky130_fd_pr__nfet_01v8[id] "
                  f"$&@m.xm{index}.msky130_fd_pr__nfet_01v8[gm]\"" for index in range(DEVICES)]
         body.append("destroy")
-    path = Path(folder) / f"{name}.sp"
-    path.write_text(DECK.format(title=name, header=header, gate=GATES_V[0], drain=DRAIN_V,
-                                devices=devices, body="\n".join(body)))
-    log, status, _ = spice._ngspice(Path(folder), path.name, f"{name}.log")
-    if status != 0 or spice.FAILED.search(log):
-        raise spice.RunError(f"ngspice failed, see {name}.log")
+    log, _ = spice.run_log(folder, f"{name}.sp",
+                           DECK.format(title=name, header=header, gate=GATES_V[0], drain=DRAIN_V,
+                                       devices=devices, body="\n".join(body)))
     rows = re.findall(r"^([0-9.]+) (\d+) ([-+0-9.eE]+) ([-+0-9.eE]+)\s*$", log, re.MULTILINE)
     if len(rows) != DEVICES * len(GATES_V):
         raise ValueError(f"{name}.log holds {len(rows)} of {DEVICES * len(GATES_V)} readings")

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from noriq import agreement, characterise, dies, model
+from noriq import agreement, characterise, dies, model, spice
 
 CASES = Path(__file__).parent / "cases"
 
@@ -208,3 +208,15 @@ def test_weights_file_keeps_the_order(tmp_path):
                      "stream_point", "point", "f0_hz", "sensitivity", "gm_id",
                      "ring_offset_scale", "ring_a_offset", "array_b_offset", "boundary_a",
                      "boundary_b", "jitter_ring"]
+
+
+def test_subckt_lines_joins_continuations(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt other A\nX1 A B C D m\n.ends\n"
+                    ".subckt cell A B\nX1 A B\n+ C D m w=1\n.ends cell\n")
+    lines = spice.subckt_lines(path, "cell")
+    assert [line.split() for line in lines] == [[".subckt", "cell", "A", "B"],
+                                                ["X1", "A", "B", "C", "D", "m", "w=1"],
+                                                [".ends", "cell"]]
+    with pytest.raises(ValueError):
+        spice.subckt_lines(path, "missing")

@@ -12,7 +12,6 @@
 
 import math
 import re
-from pathlib import Path
 
 from . import numerics, spice, waves
 
@@ -107,12 +106,7 @@ def read_operating(log):
 
 def unit_device(netlist):
     """The model and parameters of the unit's source device in the cells."""
-    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
-    found = re.findall(r"^\.subckt\s+noriq_unit\s.*?^\.ends\b", text,
-                       re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if len(found) != 1:
-        raise ValueError(f"{len(found)} definitions of noriq_unit in {netlist}")
-    for line in found[0].splitlines():
+    for line in spice.subckt_lines(netlist, "noriq_unit"):
         fields = line.split()
         if len(fields) > 5 and fields[0][:1].upper() == "X" and fields[2].upper() == "VBN":
             return " ".join(fields[5:])
@@ -147,12 +141,9 @@ def nominal_units(header, netlist, folder, operating):
                     f"XM{index} D{index} G{index} 0 0 {card}"]
         prints += [f"echo \"nominal {index} id = $&@m.xm{index}.msky130_fd_pr__nfet_01v8[id]\"",
                    f"echo \"nominal {index} gm = $&@m.xm{index}.msky130_fd_pr__nfet_01v8[gm]\""]
-    path = Path(folder) / "unit_nominal.sp"
-    path.write_text(NOMINAL.format(header=header, devices="\n".join(devices),
-                                   prints="\n".join(prints)))
-    log, status, cpu = spice._ngspice(Path(folder), path.name, "unit_nominal.log")
-    if status != 0 or spice.FAILED.search(log):
-        raise spice.RunError(f"ngspice failed, see {Path(folder) / 'unit_nominal.log'}")
+    log, cpu = spice.run_log(folder, "unit_nominal.sp",
+                             NOMINAL.format(header=header, devices="\n".join(devices),
+                                            prints="\n".join(prints)))
     result = {}
     for index, (reference, ring) in enumerate((r, g) for r in REFERENCES_UA for g in "ab"):
         for name in ("id", "gm"):

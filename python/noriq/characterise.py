@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import numerics, rig, spice, waves
+from . import dies, numerics, rig, spice, waves
 
 SUPPLIES     = (1.8, 1.62, 1.98)
 TEMPERATURES = (27, -40, 85)
@@ -67,27 +67,12 @@ def nominal_header(header, folder):
 
 
 def gate_devices(netlist):
-    """Ring B's load PMOS and NMOS diode in the VCO pair, by their connections."""
-    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
-    found = re.findall(r"^\.subckt\s+noriq_vcopair\s.*?^\.ends\b", text,
-                       re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if len(found) != 1:
-        raise ValueError(f"{len(found)} definitions of noriq_vcopair in {netlist}")
-    load = diode = None
-    for line in found[0].splitlines():
-        fields = line.split()
-        if len(fields) < 6 or fields[0][:1].upper() != "X":
-            continue
-        drain, gate, source = (name.lower() for name in fields[1:4])
-        model = fields[5].lower()
-        if load is None and model.endswith("pfet_01v8") and gate == "vpb" and "ib" in (drain, source):
-            load = fields[0].lower()
-        if diode is None and model.endswith("nfet_01v8") and gate == "vnb" and "vnb" in (drain, source):
-            diode = fields[0].lower()
-    if load is None or diode is None:
-        raise ValueError("no load PMOS on vpb or no NMOS diode on vnb in noriq_vcopair")
-    return (f"@m.xv.{load}.msky130_fd_pr__pfet_01v8",
-            f"@m.xv.{diode}.msky130_fd_pr__nfet_01v8")
+    """Ring B's load PMOS and NMOS diode in the VCO pair, as device names for ngspice."""
+    first = {}
+    for name, group, _ in dies.ring_devices(netlist):
+        first.setdefault(group, name)
+    return (f"@m.xv.{first['load']}.msky130_fd_pr__pfet_01v8",
+            f"@m.xv.{first['diode']}.msky130_fd_pr__nfet_01v8")
 
 
 def body(points, load, diode, stop):

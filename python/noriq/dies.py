@@ -16,6 +16,8 @@ from pathlib import Path
 
 import numpy as np
 
+from . import spice
+
 UNITS = 128
 
 #                 vth0       toxe       voff    nfactor   (per sqrt(W L), um)
@@ -52,15 +54,17 @@ def sigmas(kind, width, length, slopes=SIMULATED):
 # VCO pair devices
 # ----------------------------------------------------------------------------
 
-def ring_groups(netlist):
-    """Total W L in um^2 of ring B's mirror and starving devices in the VCO pair."""
-    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
-    found = re.findall(r"^\.subckt\s+noriq_vcopair\s.*?^\.ends\b", text,
-                       re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if len(found) != 1:
-        raise ValueError(f"{len(found)} definitions of noriq_vcopair in {netlist}")
-    area = {"load": 0.0, "copy": 0.0, "starve_p": 0.0, "diode": 0.0, "starve_n": 0.0}
-    for line in found[0].splitlines():
+GROUPS = ("load", "copy", "starve_p", "diode", "starve_n")
+
+
+def ring_devices(netlist):
+    """Ring B's mirror and starving devices in the VCO pair as (instance, group, W L in um^2).
+
+    Groups follow the gate lines: on VP the load (to IB), the copy (to VN)
+    and the starving PMOS; on VN the diode and the starving NMOS.
+    """
+    devices = []
+    for line in spice.subckt_lines(netlist, "noriq_vcopair"):
         fields = line.split()
         if len(fields) < 6 or fields[0][:1].upper() != "X":
             continue
@@ -69,7 +73,6 @@ def ring_groups(netlist):
         size = dict(re.findall(r"\b([wl])\s*=\s*([0-9.]+(?:e[-+]?\d+)?)", line.lower()))
         if "w" not in size or "l" not in size:
             continue
-        wl = float(size["w"]) * float(size["l"])
         ends = (drain, source)
         if model.endswith("pfet_01v8") and gate == "vpb":
             group = "load" if "ib" in ends else "copy" if "vnb" in ends else "starve_p"
@@ -77,12 +80,18 @@ def ring_groups(netlist):
             group = "diode" if "vnb" in ends else "starve_n"
         else:
             continue
-        if "vdd" in ends and drain == source:
-            continue
-        area[group] += wl
-    missing = [name for name, value in area.items() if value == 0]
+        devices.append((fields[0].lower(), group, float(size["w"]) * float(size["l"])))
+    missing = [group for group in GROUPS if group not in {device[1] for device in devices}]
     if missing:
         raise ValueError(f"noriq_vcopair has no {', '.join(missing)} device on ring B's gate lines")
+    return devices
+
+
+def ring_groups(netlist):
+    """Total W L in um^2 of each group of ring_devices."""
+    area = dict.fromkeys(GROUPS, 0.0)
+    for _, group, wl in ring_devices(netlist):
+        area[group] += wl
     return area
 
 

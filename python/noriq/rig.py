@@ -11,7 +11,7 @@
 import re
 from pathlib import Path
 
-from . import numerics
+from . import numerics, spice
 
 RELEASE_NS = 5
 SWITCHES   = ("aa", "bb", "ab", "ba")
@@ -143,12 +143,7 @@ def deck(title, header, netlist, root, vdd, phases, stop_ns, full=False,
 # follow any change of the cell. The saturated source sets the current in
 # proportion to W, and the cascode passes it on.
 def skewed_unit(netlist, delta):
-    text = re.sub(r"\n\+", " ", netlist.read_text())
-    found = re.findall(r"^\.subckt\s+noriq_unit\s.*?^\.ends\b[^\n]*", text,
-                       re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if len(found) != 1:
-        raise ValueError(f"{len(found)} definitions of noriq_unit in {netlist}")
-    lines = found[0].splitlines()
+    lines = spice.subckt_lines(netlist, "noriq_unit")
     for end in (0, -1):
         lines[end] = re.sub(r"\bnoriq_unit\b", "noriq_unit_skewed", lines[end], flags=re.IGNORECASE)
 
@@ -193,12 +188,7 @@ XL{phase}P VDD {phase} VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 m=8 mu
 
 def monitor_load(netlist):
     """The ring monitor's inverters from netlist, as subcircuit noriq_monitor_load."""
-    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
-    found = re.findall(r"^\.subckt\s+noriq_monitor\s.*?^\.ends\b[^\n]*", text,
-                       re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if len(found) != 1:
-        raise ValueError(f"{len(found)} definitions of noriq_monitor in {netlist}")
-    lines = found[0].splitlines()
+    lines = spice.subckt_lines(netlist, "noriq_monitor")
     ports = lines[0].split()[2:]
     if [p.upper() for p in ports] != ["IN", "DUMMY", "M0", "M1", "M2", "M3", "VDD", "VSS"]:
         raise ValueError(f"noriq_monitor has ports {' '.join(ports)}")
@@ -239,12 +229,7 @@ SAFF_KEPT = ("XMTAIL", "XMINP", "XMINN", "XMKP", "XMKN")
 
 def saff_load(netlist):
     """The SAFF's input devices from netlist, as subcircuit noriq_saff_load."""
-    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
-    found = re.findall(r"^\.subckt\s+noriq_saff\s.*?^\.ends\b[^\n]*", text,
-                       re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if len(found) != 1:
-        raise ValueError(f"{len(found)} definitions of noriq_saff in {netlist}")
-    lines = found[0].splitlines()
+    lines = spice.subckt_lines(netlist, "noriq_saff")
     ports = lines[0].split()[2:]
     if [p.upper() for p in ports] != ["CLK", "INP", "INN", "Q", "VDD", "VSS"]:
         raise ValueError(f"noriq_saff has ports {' '.join(ports)}")

@@ -27,6 +27,16 @@ def _ngspice(folder, name, log_name):
     return text, os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime
 
 
+def subckt_lines(netlist, name):
+    """The lines of the one subcircuit called name in netlist, continuations joined."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    found = re.findall(rf"^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", text,
+                       re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} definitions of {name} in {netlist}")
+    return found[0].splitlines()
+
+
 def mismatch(header):
     """True when the sign-off header draws a mismatch die."""
     text = Path(header).read_text()
@@ -35,6 +45,18 @@ def mismatch(header):
 
 class RunError(RuntimeError):
     """An ngspice run that failed or stopped short."""
+
+
+def run_log(folder, name, deck):
+    """Run deck as folder/name in batch for what it prints; return its log and CPU seconds."""
+    folder = Path(folder)
+    path = folder / name
+    path.write_text(deck)
+    log_name = path.with_suffix(".log").name
+    log, returncode, cpu = _ngspice(folder, name, log_name)
+    if returncode != 0 or FAILED.search(log):
+        raise RunError(f"ngspice failed, see {folder / log_name}")
+    return log, cpu
 
 
 def control(saved, stop_ns, first=""):
