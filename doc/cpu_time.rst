@@ -314,3 +314,14 @@ with this figure. The time-outs stay over five times the longest runs: the
 whole circuit's 600 minutes against 1685 s, the model bench's 30 against
 142 s, the pair bench's 30 against 60 s and the lock bench's 480 against
 1054 s.
+
+A second CI run, of 2026-12-24 on 56be85f (the same circuit, benches and
+rows; the subcircuit parsing moved into one helper), ran alone on the machine
+in a fresh clone with an empty HOME. It ended SIGNOFF OPEN with every failure
+pending, printed 280.9 CPU minutes and 56.8 minutes of wall time, and gave
+the same row figures. Its whole-circuit runs cost 914 to 1301 CPU s each
+(152 minutes for the nine), the pair bench 48 minutes, the model bench 152 to
+160 CPU s a run, the lock point 1478 s, and the model's part of each mismatch
+die 101 to 139 CPU s. The same tree thus cost 55 CPU minutes less than on
+93fcd0a, which shows how far the machine's load moves the figure; both runs
+are above the 250.
