@@ -408,7 +408,29 @@ pair model; DR35 and DR37 come with the power row and the redrawn stage rows.
        as half their sum.
      - CPU time record, section 6; pair bench equivalence record.
 
-5 Cases on the plan
+5 Documents
+===========
+
+A reading of the documents against the built design gave the finding below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR39
+     - Documents gave the response rows as met with the present sequencer,
+       omitted the reference current, and drew active-high selects into
+       active-low array inputs.
+     - moderate
+     - Documents corrected.
+     - README; pending rows sequencer_key_stream_alarm and select_inverters.
+
+6 Cases on the plan
 ===================
 
 The cases raised on the plan are listed below with what was built for each

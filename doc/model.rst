@@ -203,6 +203,15 @@ block_entropy (bit)     at least 7.95   7.9985, 7.9984  7.9986, 7.9986  7.9987, 
 autocorr_max            at most 0.005   0.0029, 0.0025  0.0020, 0.0023  0.0026, 0.0026
 ======================  ==============  ==============  ==============  ==============
 
+These response figures hold for keys whose bits are counted straight and
+then crossed with reversed sign, as the model counts them. The present
+sequencer holds the crossing straight and counts no crossed half. With each
+bit the sign of one straight count, the VCO pair's own offset is common to
+every bit of a die and of the same order as the units' spread (section 3), so
+joint_entropy and ones_worst_die fail their rows and intra_hd fails the
+stretch of 0.08. This is stated from the offset's sigma, not from a model
+run, since the model bench has no straight-only key rule.
+
 The corner weights behind them are listed below, with the units' pair sigma
 that the model's dies give and the pair bench's 40-die figure of the CI run
 of 2026-12-24 on 93fcd0a beside it.

@@ -13,8 +13,11 @@ gives each instance of the analog top, each device group of the VCO pair and
 each part of the sampler its own zero-volt source in its copy of the
 netlists, so the circuit is the one signed off. A device of the VCO pair
 that joins VDD to a node of no named group stops the run. The bias line is
-what remains of the sensed supply, so it holds the 10 uA of IREF (18 uW at
-1.8 V).
+what remains of the sensed supply, so it holds the reference current. The
+testbench feeds IREF from an ideal 10 uA source with 1 MOhm from VDD beside
+it, which puts 10.90 uA into the pin at tt (19.6 uW at 1.8 V, operating point
+of the pair bench's deck, 2026-12-25), and every figure of this record holds
+for that reference.
 
 2 Power by block
 ----------------

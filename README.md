@@ -14,11 +14,21 @@ The analog blocks left of the sequencer are transistor level (SKY130, ngspice). 
 | and  |           | 128     |    | 4 NMOS|    | 2 rings  |         | 10 SAFF  | MA, MB  | (SV)      |
 | start|---------->| array B |--->|       |--->| 5 stages |-------->| monitors |-------->|           |<- EN
 +------+ VMID      +---------+ OB +-------+ IB +----------+ PB[4:0] +----------+ QB[4:0] +-----------+<- CLK
-                      ^ SEL[127:0]   ^ STR, CRS                         ^ CLK                 |
+                      ^ SELN[127:0]  ^ STR, CRS                         ^ CLK                 |
                       +-------------------------------------------------------------------------+ SEL, STR, CRS, RUN
 ```
 
+Each select line must pass one inverter between the sequencer's one-hot, active-high SEL[127:0] and the arrays' active-low SELN[127:0], and neither block holds that inverter today (only the whole-circuit testbench's co-simulation bridges contain one).
+
 ## 2 Results
+
+Every testbench feeds IREF from an ideal 10 uA source with 1 MOhm from VDD beside it, so the pin takes 10 uA plus (VDD - V(IREF)) / 1 MOhm. The table below gives that current at each corner from the operating point of the pair bench's deck without mismatch, rings stopped (2026-12-25, extracted core). Every ring frequency and power figure of this section holds for it, and the ring frequency follows the pin current nearly in proportion.
+
+| Corner | V(IREF) | Current into IREF |
+|---|---|---|
+| tt, 1.8 V, 27 C | 0.903 V | 10.90 uA |
+| ss, 1.62 V, -40 C | 0.930 V | 10.69 uA |
+| ff, 1.98 V, 85 C | 0.877 V | 11.10 uA |
 
 The table below lists the figures of the CI run of 2026-12-24 on commit 93fcd0a (`signoff run`), on the one checked set of transient numerics that every bench reading a ring frequency shares (50 ps maximum step, trtol 1, no device bypass, trapezoidal, KLU; numerics record). The VCO pair core is simulated as its extraction (capacitance only) in every bench that holds it; every other block is schematic (junction areas and estimated wire loads). Every whole-circuit run holds the selected unit of each array with the other 127 as their lumped load; the full-array runs are `make top-equivalence`, whose last record gave the same counts (pair bench equivalence record). The pair rig holds the ring monitors as their loads on the ring nodes, and its mismatch dies run straight and crossed with the sample clock held low and each SAFF as its input load. Each ring node reaches its SAFF through an inverter (design notes, section on the ring-node buffers). Mismatch rows use the fixed seeds of 40 dies for the pair bench and of two dies for the whole circuit and the model. The pair model's rows follow in a table of their own.
 
@@ -34,7 +44,7 @@ The table below lists the figures of the CI run of 2026-12-24 on commit 93fcd0a 
 | unit_pair_sigma_max (project) | pair.freq_diff_pct, sigma of 40 dies | at most 2.4% | 1.35 | 1.54 | 1.32 | met |
 | vco_offset_sigma_max (project) | pair.vco_offset_pct, half of straight plus crossed, sigma of 40 dies | at most 1.2% | 0.96 | 1.45 | 1.08 | missed at ss, pending |
 | step_asymmetry (project) | pair.step_asymmetry on the SAFF inputs, no mismatch | at most 0.1 | 0.015 | 0.016 | 0.056 | met |
-| ring_frequency_min, _max (project) | pair.ring_mhz_min, _max | 80 to 125 MHz | 116.21 to 116.22 | 81.68 to 81.68 | 112.73 to 112.74 | met |
+| ring_frequency_min, _max (project) | pair.ring_mhz_min, _max | 80 to 125 MHz | 116.21 to 116.22 | 81.68 to 81.68 | 112.73 to 112.74 | met with the testbenches' reference; with exactly 10 uA into the pin the rings run below 80 MHz at ss (76.44 MHz, see below) |
 | systematic_offset | pair.offset_pct, no mismatch | at most 0.05% | 0.0059 | 0.0024 | 0.0087 | met |
 | lock_range (project) | lock.lock_range_pct, Adler estimate at one imposed point of 0.5% | at most 0.1% | 0.070 |  |  | met |
 | headroom | headroom.margin_mv | at least 50 mV |  | 135.2 |  | met |
@@ -45,16 +55,18 @@ The table below lists the figures of the CI run of 2026-12-24 on commit 93fcd0a 
 | model rows | see the table below | | | | | |
 | logic and flow rows, power goal | | | | | | not built, pending |
 
-The pair model's rows are listed below from the CI run of 2026-12-24 on 93fcd0a, seeds 1 and 2 at each corner, which gave the same figures as the runs of signoff sim on the same model bench. Each figure comes from the model, whose weights come from runs of the extracted VCO pair core with the other blocks schematic (pair model record).
+With exactly 10 uA into IREF the rings run slower. The pair bench's deck without mismatch, with the 1 MOhm raised to 1 TOhm and the straight phase alone (2026-12-25, extracted core, outside CI), ran both rings at 106.74, 76.44 and 100.10 MHz at tt, ss and ff, against 116.21, 81.68 and 112.74 MHz with the testbenches' reference. At ss this is below the 80 MHz lower bound of the ring window. No other bench was run at 10 uA, and the power figures below also hold for the testbenches' reference only.
+
+The pair model's rows are listed below from the CI run of 2026-12-24 on 93fcd0a, seeds 1 and 2 at each corner, which gave the same figures as the runs of signoff sim on the same model bench. Each figure comes from the model, whose weights come from runs of the extracted VCO pair core with the other blocks schematic (pair model record). The model counts each key bit straight and then crossed with reversed sign, so that the VCO pair's own offset cancels, and response_inter_hd, response_ones, response_joint_entropy, ones_worst_die and intra_hd are figures for such keys. The present sequencer does not count the crossed half (sequencer_key_stream_alarm, pending).
 
 | Row | Figure | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| response_inter_hd | model.inter_hd | 0.45 to 0.55 | 0.4989, 0.5018 | 0.4989, 0.5020 | 0.4989, 0.5020 | met |
-| response_ones | model.ones | 0.45 to 0.55 | 0.5084, 0.5111 | 0.5074, 0.5107 | 0.5094, 0.5111 | met |
-| response_joint_entropy | model.joint_entropy, mean of 40 dies | at least 1.9 bit | 1.983, 1.980 | 1.982, 1.980 | 1.982, 1.979 | met |
-| ones_worst_die (project) | model.ones_worst_die | 0.35 to 0.65 | 0.617, 0.617 | 0.617, 0.609 | 0.617, 0.617 | met |
-| intra_hd | model.intra_hd, worst grid point | at most 0.15 | 0.0051, 0.0041 | 0.0049, 0.0049 | 0.0041, 0.0045 | met |
-| intra_hd_stretch | model.intra_hd | at most 0.08 | 0.0051, 0.0041 | 0.0049, 0.0049 | 0.0041, 0.0045 | met (stretch) |
+| response_inter_hd | model.inter_hd | 0.45 to 0.55 | 0.4989, 0.5018 | 0.4989, 0.5020 | 0.4989, 0.5020 | met, keys counted straight and crossed |
+| response_ones | model.ones | 0.45 to 0.55 | 0.5084, 0.5111 | 0.5074, 0.5107 | 0.5094, 0.5111 | met, keys counted straight and crossed |
+| response_joint_entropy | model.joint_entropy, mean of 40 dies | at least 1.9 bit | 1.983, 1.980 | 1.982, 1.980 | 1.982, 1.979 | met, keys counted straight and crossed |
+| ones_worst_die (project) | model.ones_worst_die | 0.35 to 0.65 | 0.617, 0.617 | 0.617, 0.609 | 0.617, 0.617 | met, keys counted straight and crossed |
+| intra_hd | model.intra_hd, worst grid point, jitter estimated from .noise without flicker noise | at most 0.15 | 0.0051, 0.0041 | 0.0049, 0.0049 | 0.0041, 0.0045 | met, keys counted straight and crossed |
+| intra_hd_stretch | model.intra_hd | at most 0.08 | 0.0051, 0.0041 | 0.0049, 0.0049 | 0.0041, 0.0045 | met (stretch), keys counted straight and crossed |
 | stream_rate | model.stream_rate_bps, DEC 0 | at least 1000 b/s | 1220.7 | 1220.7 | 1220.7 | met |
 | stream_block_entropy | model.block_entropy, 2^20 bits | at least 7.95 bit | 7.9985, 7.9984 | 7.9986, 7.9986 | 7.9987, 7.9985 | met |
 | stream_block_entropy_stretch | model.block_entropy | at least 7.99 bit | 7.9985, 7.9984 | 7.9986, 7.9986 | 7.9987, 7.9985 | met (stretch) |
@@ -63,13 +75,15 @@ The pair model's rows are listed below from the CI run of 2026-12-24 on 93fcd0a,
 | (model count / transistor count) | top.model_count / top.count | | -43 / -44; 171 / 170 | 0 / 2; 167 / 168 | -60 / -64; 119 / 117 | |
 | (units' pair sigma of the model's dies) | model.unit_pair_sigma_pct | | 1.44 | 1.67 | 1.40 | pair bench: 1.35, 1.54, 1.32 |
 
+With each key bit the sign of one straight count, as the present sequencer counts, response_joint_entropy and ones_worst_die fail, and so does intra_hd_stretch. The VCO pair's own offset is then common to every bit of a die, and its sigma (0.96 to 1.45% for the pair in the pair bench, CI run on 93fcd0a) is of the same order as the units' (1.32 to 1.54%), so whole dies lean to ones or to zeros, and the offset's drift over supply and temperature moves every bit of a die alike. These failures follow from that analysis alone. The model bench has no straight-only key rule, and no run of this project has measured them. The intra_hd figures rest on a jitter estimate from .noise that leaves out flicker noise (pair model record, section 2).
+
 The agreement figures are those of the CI run on 93fcd0a, which match the runs of signoff sim on the same dies (pair model record, section 4).
 
 The model bench writes its 2^20 stream bits to stream.bin in its run folder, eight bits a byte with the first bit in the MSB, for an outside test suite.
 
 The whole run cost 335.7 CPU minutes in 58.8 minutes of wall time on eight cores, against the 250 CPU minutes and 100 minutes of architecture section 5.6; the nine whole-circuit runs take 232 of them. A second CI run on 56be85f, with the same rows, cost 280.9 CPU minutes in 56.8 minutes (CPU time record, section 6, ci_cpu_budget pending).
 
-The whole-circuit bench prints the power of each analog block from the supply current that it draws over the counted samples. The table below gives its run at tt without mismatch on the reduced arrays and the extracted core (signoff sim top, 2026-12-24), against the budgets of architecture section 5.5. A sizing with the copy into each NMOS diode at about 4 uA, each follower tail at about 6 uA and the bias's VBNC branch at 2 uA drew 316.3 uW, but its whole-circuit runs cost the CI too much time and it is not in the design; 290 uW is pending (power record).
+The whole-circuit bench prints the power of each analog block from the supply current that it draws over the counted samples. The table below gives its run at tt without mismatch on the reduced arrays and the extracted core, with 10.90 uA into IREF from the testbench's reference (signoff sim top, 2026-12-24), against the budgets of architecture section 5.5. A sizing with the copy into each NMOS diode at about 4 uA, each follower tail at about 6 uA and the bias's VBNC branch at 2 uA drew 316.3 uW, but its whole-circuit runs cost the CI too much time and it is not in the design; 290 uW is pending (power record).
 
 | Block | Power (uW) | Budget (uW) |
 |---|---|---|
