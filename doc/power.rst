@@ -16,7 +16,7 @@ that joins VDD to a node of no named group stops the run. The bias line is
 what remains of the sensed supply, so it holds the reference current. The
 testbench feeds IREF from an ideal 10 uA source with 1 MOhm from VDD beside
 it, which puts 10.90 uA into the pin at tt (19.6 uW at 1.8 V, operating point
-of the pair bench's deck, 2026-12-25), and every figure of this record holds
+of the pair bench's deck without mismatch, extracted core, 2026-12-25), and every figure of this record holds
 for that reference.
 
 2 Power by block

@@ -75,7 +75,7 @@ The pair model's rows are listed below from the CI run of 2026-12-24 on 93fcd0a,
 | (model count / transistor count) | top.model_count / top.count | | -43 / -44; 171 / 170 | 0 / 2; 167 / 168 | -60 / -64; 119 / 117 | |
 | (units' pair sigma of the model's dies) | model.unit_pair_sigma_pct | | 1.44 | 1.67 | 1.40 | pair bench: 1.35, 1.54, 1.32 |
 
-With each key bit the sign of one straight count, as the present sequencer counts, response_joint_entropy and ones_worst_die fail, and so does intra_hd_stretch. The VCO pair's own offset is then common to every bit of a die, and its sigma (0.96 to 1.45% for the pair in the pair bench, CI run on 93fcd0a) is of the same order as the units' (1.32 to 1.54%), so whole dies lean to ones or to zeros, and the offset's drift over supply and temperature moves every bit of a die alike. These failures follow from that analysis alone. The model bench has no straight-only key rule, and no run of this project has measured them. The intra_hd figures rest on a jitter estimate from .noise that leaves out flicker noise (pair model record, section 2).
+With each key bit the sign of one straight count, as the present sequencer counts, response_joint_entropy and ones_worst_die fail, and so does intra_hd_stretch, because the VCO pair's own offset is then common to every bit of a die. This follows from the offset's sigma and was not measured by a model run (pair model record, section 5).
 
 The agreement figures are those of the CI run on 93fcd0a, which match the runs of signoff sim on the same dies (pair model record, section 4).
 
