@@ -212,3 +212,53 @@ The sampler bench again found no decision edge at ff_rc_high, because the
 SAFF read 5 mV below VMID as high, and the sign-off command voided the run.
 The first version of the make target took the voided run's line for a figure
 line and exited 0. It now requires a figure on that line, and fails.
+
+6 Third run, on the present netlists
+------------------------------------
+
+``make corner-crossings`` was run again on 2026-12-25, on the netlists of
+commit 806506b. Since the second run each ring node reaches its SAFF through
+an inverter, and the pair bench measures the step asymmetry on the SAFF
+inputs. Sections 3 to 5 hold runs on former netlists and no longer describe
+the design. The pair bench simulated the extracted core. The
+tables below list the sign-off command's figures for each run, without
+mismatch; 14 minutes of wall time and 29 CPU minutes, two runs at a time.
+
+============  ================  ==============  ==============
+Crossing      Rings (MHz)       step_asymmetry  offset_pct (%)
+============  ================  ==============  ==============
+ss_cold_high  87.538 to 87.548  0.0150          0.0059
+ff_hot_low    146.37 to 146.39  0.0004          0.0070
+ss_rc_low     97.361 to 97.374  0.0041          0.0036
+ff_rc_high    95.846 to 95.853  0.0492          0.0061
+============  ================  ==============  ==============
+
+==============================  ============  ==========  =========  ==========
+Figure                          ss_cold_high  ff_hot_low  ss_rc_low  ff_rc_high
+==============================  ============  ==========  =========  ==========
+startup.settle_us (us)          1.2293        1.0254      1.1872     1.1705
+headroom.margin_mv (mV)         174.49        149.22      135.25     188.32
+loop.phase_margin_deg (deg)     68.986        68.917      66.884     76.31
+sampler.saff_errors (checked)   5 (50)        5 (50)      3 (45)     5 (50)
+==============================  ============  ==========  =========  ==========
+
+The startup, headroom and loop benches met their limits at every crossing.
+Every ring frequency lies inside the window of 80 to 125 MHz except at
+ff_hot_low, where both rings run at 146.4 MHz and the ring_frequency_max row
+is missed. The steps now meet the 0.1 row at every crossing, and the
+systematic offset lies below 0.05% at each.
+
+The sampler bench read some test inputs 5 mV from VMID on the wrong side at
+every crossing, and its decision-time measures found no edge, so the sign-off
+command voided all four runs and the make target failed. The bench drives
+each SAFF's ring input against VMID, while each ring node now reaches its SAFF
+through an inverter that decides at its own trip point (design notes, section
+on the ring-node buffers), so these checks of 5 mV no longer measure what the
+product decides on. Both monitors divided by 8 at every crossing (7.99997 to
+8.00017), with no invalid state.
+
+At ff_hot_low the pin takes 10.75 uA from the testbenches' reference
+(operating point of the pair bench's deck, same day). The README, section 2,
+sets from this run the upper end of the reference current against the
+monitors' alias near 160 MHz. The whole-circuit bench, the mismatch runs and
+the full-array pair bench were again not run at the crossings.

@@ -419,7 +419,7 @@ pair model; DR35 and DR37 come with the power row and the redrawn stage rows.
 5 Documents
 ===========
 
-A reading of the documents against the built design gave the finding below.
+A reading of the documents against the built design gave the findings below.
 
 .. list-table::
    :header-rows: 1
@@ -438,6 +438,13 @@ A reading of the documents against the built design gave the finding below.
      - Documents corrected.
      - README; pending row select_inverters. The crossed half has since
        been built into the sequencer.
+   * - DR40
+     - The README gave IREF no range and said a running ring never holds
+       its monitor, but a ring near 160 MHz does, and the alarm then
+       withholds the key.
+     - moderate
+     - Range of the reference current stated.
+     - README section 2; corner-crossing record, section 6.
 
 6 Cases on the plan
 ===================

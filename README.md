@@ -27,7 +27,7 @@ The IP's pins are listed below. Digital inputs and outputs are 1.8 V CMOS levels
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | one core supply, 1.62 to 1.98 V |
-| IREF | analog in | reference current sunk by the IP, 10 uA nominal, from a source of at least 1 MOhm |
+| IREF | analog in | reference current sunk by the IP, 10 uA nominal, from a source of at least 1 MOhm; 10 to 10.8 uA into the pin at 1.62 V, where the range is narrowest (end of this section) |
 | CLK | in | 20 MS/s sample clock, 50% duty |
 | EN | in | enable; low resets the sequencer, stops both rings and selects no unit |
 | DEC[1:0] | in | decimation select, read at the start of each stream interval |
@@ -49,7 +49,11 @@ While the key is taken the sequencer keeps the pair and orientation that gave th
 | 2 | 65536 | 3.28 ms | 305 b/s |
 | 3 | 131072 | 6.55 ms | 153 b/s |
 
-Each ring's divide-by-8 monitor advances 4 to 6.25 states a sample while the ring runs. When either monitor reads the same state on four samples in a row, each taken after a sample period with RUN high, the sequencer holds DONE and RND_VALID low until EN is cycled, so that a stopped ring or a missing IREF gives neither a key nor a valid random bit.
+A ring at f advances its divide-by-8 monitor by f / 20 MHz states a sample, modulo 8: 4 to 6.25 states over the ring window of 80 to 125 MHz, and 7.3 states at 146.4 MHz, the fastest ring of the corners and crossings (range below). A running ring between about 155 and 165 MHz moves its monitor by less than a quarter of a state a sample, so the monitor holds its state from one sample to the next as if the ring had stopped, and the alarm below holds DONE and RND_VALID low. When either monitor reads the same state on four samples in a row, each taken after a sample period with RUN high, the sequencer holds DONE and RND_VALID low until EN is cycled, so that a stopped ring or a missing IREF gives neither a key nor a valid random bit.
+
+The ring frequency follows the current into IREF nearly in proportion (section 3), so that current sets how close the fastest ring comes to the monitors' alias near 160 MHz. Of the three corners and the four crossings of the corner-crossing record, fast transistors at 85 C and 1.62 V with low passives run the rings fastest for their current: the pair bench ran them at 146.39 MHz without mismatch with 10.75 uA into the pin from the testbenches' reference (signoff sim pair at that crossing and the operating point of its deck, 2026-12-25, extracted core, outside CI). The same deck with the temperature set to -40 C and 27 C ran ring A at 131.3 and 144.7 MHz with 10.73 and 10.74 uA (straight phase alone, outside CI). A die's fastest ring runs above the ring without mismatch by the largest error of its 256 units plus the own offset of its faster ring. With the fast corner's sigmas of the pair model record (0.99% a unit, from the units' pair sigma of 1.40%, and 0.61% a ring) that is 3.1% on the median die and 5.3% on one die in a thousand (200000 dies drawn in numpy, seed 1, outside CI). The fastest ring then reaches 155 MHz at about 11.38 uA into the pin without mismatch, 11.04 uA on the median die and 10.80 uA on the die in a thousand, which sets the upper end at 10.8 uA at 1.62 V. The pair bench's own 40-die sigmas at ff (section 3) give the same end, 10.79 uA. At this crossing the testbenches' reference gives 10.75 uA, 0.5% below the upper end. At 1.98 V the fast corner's rings run at 112.74 MHz with 11.10 uA, so the limit rises with the supply, to about 14.5 uA in proportion (not run). A source that held 11.10 uA while the supply fell to 1.62 V at 85 C would run the median die's fastest ring near 156 MHz, and that die would give no key. No whole-circuit run was made at this crossing, nor with more than 11.10 uA into the pin.
+
+The lower end is the nominal 10 uA, at which the pair bench's rings run slower than with the testbenches' reference and below the ring window at ss (section 3), and each monitor advances 3.8 to 5.3 states a sample, clear of the alias. The whole circuit was not run below the slow corner's 10.69 uA, and the ring window at ss needs about 10.47 uA.
 
 ## 3 Results
 
