@@ -344,3 +344,22 @@ model bench 122 to 140 CPU s a run, the flow bench 269 s and the logic bench
 38 s (tools/cpu_table.py on its sign-off folder, 278.3 minutes read in all).
 The logic and flow benches together cost about 5 CPU minutes, within the 10
 of architecture section 5.6. The whole run stays above the 250 CPU minutes.
+
+A CI run of 2026-12-25 on e5be1cc, whose changes since 3e42ac5 were to the
+documents and to the reasons of signoff/pending alone, ran alone on the
+machine in a fresh clone with an empty HOME and printed:
+
+.. code-block:: text
+
+   ci: signoff/noriq.toml took 273.0 CPU min
+   ci: signoff/noriq_core.toml took 0.3 CPU min
+   ci: sign-off took 3161 s of wall time
+   ci: whole run took 273.6 CPU min
+   ci: whole run took 53.0 min of wall time
+
+Its whole-circuit runs cost 1042 to 1175 CPU s at most at each corner (160
+minutes for the nine), the pair bench 39 minutes, the lock point 1272 s, the
+model bench 140 to 150 CPU s a run, the flow bench 317 s and the logic bench
+46 s (tools/cpu_table.py on its sign-off folder, 244.9 minutes read in all).
+The same rows as on 3e42ac5 thus cost 32 CPU minutes less, again from the
+whole-circuit runs. The whole run stays above the 250 CPU minutes.

@@ -439,9 +439,8 @@ A reading of the documents against the built design gave the findings below.
      - README; pending row select_inverters. The crossed half has since
        been built into the sequencer.
    * - DR40
-     - The README gave IREF no range and said a running ring never holds
-       its monitor, but a ring near 160 MHz does, and the alarm then
-       withholds the key.
+     - README gave IREF no range and said running rings never hold their
+       monitor; a ring near 160 MHz does, and the alarm withholds the key.
      - moderate
      - Range of the reference current stated.
      - README section 2; corner-crossing record, section 6.

@@ -120,7 +120,7 @@ The agreement figures are those of the CI run on 93fcd0a, which match the runs o
 
 The model bench writes its 2^20 stream bits to stream.bin in its run folder, eight bits a byte with the first bit in the MSB, for an outside test suite.
 
-The whole run cost 335.7 CPU minutes in 58.8 minutes of wall time on eight cores, against the 250 CPU minutes and 100 minutes of architecture section 5.6; the nine whole-circuit runs take 232 of them. A second CI run on 56be85f, with the same rows, cost 280.9 CPU minutes in 56.8 minutes, a third on a13b0d1, whose changes were to the documents alone, 311.7 CPU minutes in 56.6 minutes, and a fourth on 3e42ac5, with the finished sequencer, its logic bench and its flow, 305.7 CPU minutes in 52.8 minutes (CPU time record, section 6, ci_cpu_budget pending).
+The whole run cost 335.7 CPU minutes in 58.8 minutes of wall time on eight cores, against the 250 CPU minutes and 100 minutes of architecture section 5.6; the nine whole-circuit runs take 232 of them. A second CI run on 56be85f, with the same rows, cost 280.9 CPU minutes in 56.8 minutes, a third on a13b0d1, whose changes were to the documents alone, 311.7 CPU minutes in 56.6 minutes, a fourth on 3e42ac5, with the finished sequencer, its logic bench and its flow, 305.7 CPU minutes in 52.8 minutes, and a fifth on e5be1cc, whose changes were to the documents alone, 273.6 CPU minutes in 53.0 minutes (CPU time record, section 6, ci_cpu_budget pending).
 
 The whole-circuit bench prints the power of each analog block from the supply current that it draws over the counted samples. The table below gives its run at tt without mismatch on the reduced arrays and the extracted core, with 10.90 uA into IREF from the testbench's reference (signoff sim top, 2026-12-24), against the budgets of architecture section 5.5. A sizing with the copy into each NMOS diode at about 4 uA, each follower tail at about 6 uA and the bias's VBNC branch at 2 uA drew 316.3 uW, but its whole-circuit runs cost the CI too much time and it is not in the design; 290 uW is pending (power record).
 
