@@ -220,8 +220,8 @@ line and exited 0. It now requires a figure on that line, and fails.
 commit 806506b. Since the second run each ring node reaches its SAFF through
 an inverter, and the pair bench measures the step asymmetry on the SAFF
 inputs. Sections 3 to 5 hold runs on former netlists and no longer describe
-the design. The pair bench simulated the extracted core. The
-tables below list the sign-off command's figures for each run, without
+the design. The pair bench simulated the extracted core and the other
+benches the schematic. The tables below list the sign-off command's figures for each run, without
 mismatch; 14 minutes of wall time and 29 CPU minutes, two runs at a time.
 
 ============  ================  ==============  ==============

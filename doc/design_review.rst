@@ -442,8 +442,8 @@ A reading of the documents against the built design gave the findings below.
      - README gave IREF no range and said running rings never hold their
        monitor; a ring near 160 MHz does, and the alarm withholds the key.
      - moderate
-     - Range of the reference current stated.
-     - README section 2; corner-crossing record, section 6.
+     - IREF range stated.
+     - README section 2; corner-crossing record, section 6; alias note.
 
 6 Cases on the plan
 ===================
